@@ -201,12 +201,17 @@ def transistor(wave, free, vdd, enable, nodes=LOOP_NODES):
     }
 
 
-def measure(folder):
-    folder = Path(folder).resolve()
+def corner(folder):
+    """The corner's supply, the block figures that set the runs, and what they choose."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures = blocks.measure(folder / "blocks", LOOP_BENCHES)
     table = vco.read_table(folder / "blocks" / "vco" / "vco_table.csv")
-    chosen, loop = settings(figures, table, vdd)
+    return (vdd, figures) + settings(figures, table, vdd)
+
+
+def measure(folder):
+    folder = Path(folder).resolve()
+    vdd, figures, chosen, loop = corner(folder)
     common = {"code": chosen["code"], "vstart": chosen["vstart"], "tref": TREF, "trelease": RELEASE,
               "resetlead": RESET_LEAD}
 
@@ -238,18 +243,15 @@ def measure(folder):
 def whole(folder):
     """The whole loop on transistors until it has settled, outside the CPU budget of the sign-off."""
     folder = Path(folder).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    figures = blocks.measure(folder / "blocks", LOOP_BENCHES)
-    table = vco.read_table(folder / "blocks" / "vco" / "vco_table.csv")
-    chosen, loop = settings(figures, table, vdd)
+    vdd, _, chosen, loop = corner(folder)
     params = {"code": chosen["code"], "vstart": chosen["vstart"], "band": chosen["band"], "tref": TREF,
               "trelease": TRANSISTOR_RELEASE, "resetlead": RESET_LEAD, "tstep": 1 / (STEPS * FREF * RATIO)}
     params, _, start_cpu = aligned(LOOP_DECK, LOOP_NODES, folder / "whole", params, vdd)
     wave, cpu = simulate(LOOP_DECK, folder / "whole", params | {"tstop": params["tenable"] + SETTLE})
     found, (times, errors) = settling(wave, vdd, params["tenable"], loop, LOOP_NODES)
-    stop = times[-1] + params["tenable"]
-    found["power_mw"] = measurement.power_mw(wave["time"], wave["i(vsupply)"], vdd, stop - FIT_WINDOW, stop)
-    plot(folder / "lock_whole.png", times, errors, wave["time"] - params["tenable"], wave[LOOP_NODES["vctrl"]])
+    found["power_mw"] = measurement.power_mw(wave["time"], wave["i(vsupply)"], vdd, times[-1] - FIT_WINDOW, times[-1])
+    plot(folder / "lock_whole.png", times - params["tenable"], errors, wave["time"] - params["tenable"],
+         wave[LOOP_NODES["vctrl"]])
     return {"whole_" + name.removeprefix("settle_"): value for name, value in found.items()} | {
         "whole_cpu_min": (start_cpu + cpu) / 60, "loop_pump_code": chosen["code"], "loop_band": chosen["band"]}
 
