@@ -27,14 +27,12 @@ def checked(nint, frac, cycles=0):
     return int(nint), int(frac), int(cycles)
 
 
-def sequence(nint, frac, cycles, held_bit=True, stages_add_input=False):
+def sequence(nint, frac, cycles, held_bit=True):
     """p and y after each of the first `cycles` rising clock edges that follow reset.
 
     Element k is what the p register holds after edge k + 1, and before the
     first edge it holds RESET_P. y is the modulator output within that word,
-    p = nint + y - 16. held_bit=False adds 2F instead of 2F + 1.
-    stages_add_input=True makes every stage add the first stage's input, a
-    fault that leaves first-order shaping."""
+    p = nint + y - 16. held_bit=False adds 2F instead of 2F + 1."""
     nint, frac, cycles = checked(nint, frac, cycles)
     step = 2 * frac + (1 if held_bit else 0)
     mask = MODULUS - 1
@@ -53,12 +51,10 @@ def sequence(nint, frac, cycles, held_bit=True, stages_add_input=False):
         y[k] = shaped
 
         # registers after the edge
-        input2 = step if stages_add_input else sum1
-        input3 = step if stages_add_input else sum2
         carry1_d2, carry1_d1 = carry1_d1, carry1
         carry2_d2, carry2_d1 = carry2_d1, carry2
         carry3_d2, carry3_d1 = carry3_d1, carry3
-        total1, total2, total3 = sum1 + step, sum2 + input2, sum3 + input3
+        total1, total2, total3 = sum1 + step, sum2 + sum1, sum3 + sum2
         sum1, carry1 = total1 & mask, total1 >> WIDTH
         sum2, carry2 = total2 & mask, total2 >> WIDTH
         sum3, carry3 = total3 & mask, total3 >> WIDTH

@@ -1,4 +1,6 @@
+import importlib.util
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -115,8 +117,19 @@ def test_synthesis_has_no_latches(tmp_path):
 
 # faults the checks must catch
 
-def test_shaping_check_rejects_stages_adding_input():
-    y = mash.sequence(24, mash.frac_word(0.3), CYCLES, stages_add_input=True).y
+def test_shaping_check_rejects_stages_adding_input(tmp_path):
+    copy = tmp_path / "model"
+    copy.mkdir()
+    shutil.copy(ROOT / "model" / "mash.py", copy / "mash.py")
+    patch = ROOT / "tests" / "faults" / "mash_stages_add_input.patch"
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location("mash_with_fault", copy / "mash.py")
+    faulty = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(faulty)
+
+    y = faulty.sequence(24, faulty.frac_word(0.3), CYCLES).y
+    assert not np.array_equal(y, mash.sequence(24, mash.frac_word(0.3), CYCLES).y)
     fit = mash.shaping(y)
     assert abs(fit["slope_db_per_decade"] - 40) > 3 or abs(fit["deviation_db"]) > 2
 
