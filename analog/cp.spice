@@ -26,38 +26,96 @@ xb1s sb1 pa vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27
 xb1t sb1 icp3 nb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, because its source sits at nb and leaves little gate drive at ss
 
 * sink reference, 7.7 uA at code 0
-xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 8 fingers of the sink's own size
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 8 fingers of the normal sink's own size
 
-* main sink, 20 fingers and 164 more in gear
-* the gear fingers switch at their drains: while gear is low their drain capacitance is cut off
-* from xs, where it would turn any difference between out and dump into charge
-xns xs nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ 20/8 of the reference: 20 uA at code 0, at l=1 to match the replica closely
-xnsg xsg nb vss vss sky130_fd_pr__nfet_01v8 w=164 l=1 nf=164 ad=23.78 as=24.07 pd=211.56 ps=214.14 $ eight units and 2.5% more: the switch drops at nine times the current cost that much
-xngs xs gear xsg vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 60 mV at 640 uA
+* gear enable
+xgen1 geb gear gens vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum nand
+xgen2 gens en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgep1 geb gear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgep2 geb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xigen ge geb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigep ge geb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* main source, 20 fingers and 164 more in gear
-xps ys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 2 um fingers, low over drive for headroom at the window's top
-xpsg ysg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=328 l=0.5 nf=164 ad=47.56 as=48.14 pd=375.56 ps=380.14 $ as xnsg
-xpgs ys gearb ysg vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-
-* enable switches, in series with the sources so that out and dump see the same path
-xpe xp enb ys vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ small drop against the headroom at 720 uA in gear
-xne xn en xs vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* normal branch
+* matching sets the static phase error, which the overlap multiplies, so the normal fingers carry four
+* times the area of the gear fingers at the same width to length
+* the branch has its own small switches: the gear branch's large ones, on the same source drains,
+* held the steering transient for longer than the detector's overlap
+xns xs nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=5.8 as=5.8 pd=45.8 ps=45.8 $ 20 fingers of 2/2: 20 uA at code 0
+xps ys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ 20 fingers of 4/1, low over drive for headroom at the window's top
+xpe xp enb ys vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ enable switches between the sources and the steering pairs, so out and dump see the same path
+xne xn en xs vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpka dump en ys vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the sources running into dump while disabled, so enabling kicks nothing
 xnka dump enb xs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpo out gpo xp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sized for 80 uA at code 15
+xpd dump gpd xp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xno out gno xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd dump gnk xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* steering pairs, switching where up crosses upb and dn crosses dnb
-xpo out upb xp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sized for the 720 uA of gear at code 15
-xpd dump up xp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xno out dn xn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnd dump dnb xn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* gear branch, eight times the normal current
+xnsg xsg nb vss vss sky130_fd_pr__nfet_01v8 w=236 l=1 nf=236 ad=34.22 as=34.22 pd=304.4 ps=304.4 $ 236 fingers of 1/1: the short fingers carry less than a quarter of a 2/2 finger
+xpsg ysg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=472 l=0.5 nf=236 ad=68.44 as=68.44 pd=540.4 ps=540.4 $ 236 fingers of 2/0.5
+xpge xpg geb ysg vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gear and enable in one switch, cutting the fingers off at their drains while gear is low
+xnge xng ge xsg vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpog out gpog xpg vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ sized for 640 uA at code 15
+xpdg dump gpdg xpg vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xnog out gnog xng vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xndg dump gnkg xng vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* replica, half of the normal branch without gear
-* at the window's edges the steering switches work as cascodes, so the replica keeps one of each, held on
-xrps rys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ half of xps
-xrpo rep vss rys vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xpo
-xrno rep vdd rxs vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xno
-xrns rxs nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ half of xns
+* switch drivers
+* a buffer for each switch gate, so the detector sees four equal small loads
+xd1an bpo upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1ap bpo upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1bn bpd up vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1bp bpd up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1cn bno dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1cp bno dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1dn bnk dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1dp bnk dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2an gpo bpo vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2ap gpo bpo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2bn gpd bpd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2bp gpd bpd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2cn gno bno vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2cp gno bno vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xd2dn gnk bnk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2dp gnk bnk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* gear pair drivers
+* while gear is low the gear pair holds its out switches off and its dump switches on: switching
+* without current it pumped up to 1.6 fC a cycle into out at ff
+xd3an1 gpog bpo d3as vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nand of bpo and ge
+xd3an2 d3as ge vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd3ap1 gpog bpo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3ap2 gpog ge vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3bn1 gpdg bpd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor of bpd and geb
+xd3bn2 gpdg geb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3bp1 gpdg bpd d3bs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd3bp2 d3bs geb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd3cn1 gnog bno vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor of bno and geb
+xd3cn2 gnog geb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3cp1 gnog bno d3cs vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xd3cp2 d3cs geb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xd3dn1 gnkg bnk d3ds vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nand of bnk and ge
+xd3dn2 d3ds ge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3dp1 gnkg bnk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd3dp2 gnkg ge vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* replica, half of both branches, and following gear
+* at the window's edges the steering switches work as cascodes, so the replica keeps a copy of each
+* switch in the path, held on and scaled with its branch
+xrps rys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ half of xps
+xrpe rxp vss rys vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xpe
+xrpo rep vss rxp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xpo
+xrno rep vdd rxn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xno
+xrne rxn vdd rxs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xne
+xrns rxs nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ half of xns
+xrpsg rysg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=236 l=0.5 nf=118 ad=34.22 as=34.22 pd=270.2 ps=270.2 $ half of xpsg
+xrpge rxpg gearb rysg vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of xpge, on with gear
+xrpog rep vss rxpg vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ half of xpog
+xrnog rep vdd rxng vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of xnog
+xrnge rxng gear rxsg vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of xnge
+xrnsg rxsg nb vss vss sky130_fd_pr__nfet_01v8 w=118 l=1 nf=118 ad=17.11 as=17.11 pd=152.2 ps=152.2 $ half of xnsg
 
 * replica amplifier: rep against out, drives vbp
 * near the window's top the tail leaves saturation and the lvt pair runs in weak inversion, where it
@@ -85,6 +143,8 @@ cwout out vss 5f
 cwdump dump vss 5f
 cwxp xp vss 3f
 cwxn xn vss 3f
+cwxpg xpg vss 3f
+cwxng xng vss 3f
 cwbp vbp vss 5f
 cwbn nb vss 5f
 

@@ -1,11 +1,11 @@
-"""Pump bench: current at every code, gear ratio, UP/DN matching over the window, power, lock ripple, disabled current."""
+"""Pump bench: current at every code, gear ratio, UP/DN matching over the window, power, lock ripple, disabled current, charge against phase."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from bench import run
+from bench import cpcurve, run
 from model import spice
 
 DECK = Path(__file__).with_name("cp.cir")
@@ -140,8 +140,8 @@ def measure(folder):
         "cp_power_uw": supply * vdd * 1e6,
         "cp_off_current_na": largest_magnitude(disabled) * 1e9,
         "cp_ripple_uv": lock_ripple_v(folder / "lock") * 1e6,
-    } | {f"cp_current_code{code}_ua": float(current) * 1e6 for code, current in enumerate(normal)}
+    } | {f"cp_current_code{code}_ua": float(current) * 1e6 for code, current in enumerate(normal)} | cpcurve.measure(folder)
 
 
 if __name__ == "__main__":
-    sys.exit(run("cp", measure, (spice.SpiceError, PumpError)))
+    sys.exit(run("cp", measure, (spice.SpiceError, PumpError, cpcurve.CurveError)))

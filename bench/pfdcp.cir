@@ -37,6 +37,10 @@ xlf in vctrl hold gear vpre vdd 0 lf
 crefclk refclk 0 70f
 cvco vctrl 0 0.3p
 
+* trtol=1 because the default lets stiff nodes of the detector ring and misplaces the charge by
+* a femtocoulomb, which the secant search below turns into a wrong lock point
+.option trtol=1
+
 .control
 * the net pump charge over cycles 3 and 4 is linear in the offset, so a secant search
 * finds its zero in a fixed four runs
