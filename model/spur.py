@@ -34,11 +34,15 @@ LOBE = 4
 RESOLVED = 12
 DETECTION = 10.0
 
+# The balancing lateness is found to 0.1 fs, -122 dBc at 2.4 GHz, so no floor
+# is taken below -120 dBc and rounding is never seen as a tone.
+LEAST_FLOOR = 1e-12
+
 # quasi-static loop: the fewest phases along the beat, cycles over all of them,
 # and the longest and shortest windows
 PHASES = 64
 BUDGET = 2**21
-WINDOW = 2**15
+WINDOW = 2**13
 SHORTEST_WINDOW = 2**7
 
 
@@ -328,8 +332,10 @@ def dbc(power):
 
 # quasi-static loop for beats too slow to resolve
 
-def balance(curve, lateness, steps=40):
-    """For each row of lateness patterns, the shift (s) that brings its mean charge to zero."""
+def balance(curve, lateness, tolerance=1e-16, limit=100):
+    """For each row of lateness patterns, the shift (s) that brings its mean charge to zero.
+
+    Regula falsi with the Illinois step, on every row at once."""
     lateness = np.atleast_2d(np.asarray(lateness, dtype=float))
     low = curve.lateness[0] - lateness.min(axis=1)
     high = curve.lateness[-1] - lateness.max(axis=1)
@@ -339,14 +345,24 @@ def balance(curve, lateness, steps=40):
     def mean_charge(shift):
         return np.interp(lateness + shift[:, None], curve.lateness, curve.charge).mean(axis=1)
 
-    if not (np.all(mean_charge(low) < 0) and np.all(mean_charge(high) > 0)):
+    charge_low, charge_high = mean_charge(low), mean_charge(high)
+    if not (np.all(charge_low < 0) and np.all(charge_high > 0)):
         raise SpurError("the curve cannot balance the pattern's charge at any lateness")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        above = mean_charge(middle) > 0
-        high = np.where(above, middle, high)
-        low = np.where(above, low, middle)
-    return (low + high) / 2
+    kept = np.zeros(low.size, dtype=int)
+    for _ in range(limit):
+        guess = high - charge_high * (high - low) / (charge_high - charge_low)
+        charge = mean_charge(guess)
+        above = charge > 0
+        high, low = np.where(above | (charge == 0), guess, high), np.where(above, low, guess)
+        charge_high, charge_low = np.where(above, charge, charge_high), np.where(above, charge_low, charge)
+
+        # an end kept twice running has its charge halved, so that it moves as well
+        kept = np.where(above, np.minimum(kept, 0) - 1, np.maximum(kept, 0) + 1)
+        charge_low = np.where(kept <= -2, charge_low / 2, charge_low)
+        charge_high = np.where(kept >= 2, charge_high / 2, charge_high)
+        if np.all(high - low < tolerance):
+            return (low + high) / 2
+    raise SpurError("the balancing lateness did not converge")
 
 
 def slow_tones(curve, fraction, loop, order, harmonics, fref=FREF):
@@ -434,14 +450,14 @@ class Tone:
 
     @property
     def seen(self):
-        return self.power >= self.floor * 10 ** (DETECTION / 10)
+        return self.power >= max(self.floor, LEAST_FLOOR) * 10 ** (DETECTION / 10)
 
     @property
     def level(self):
         """Power of the tone above the floor when it is seen, else the least power that would be seen."""
         if self.seen:
             return self.power - self.floor
-        return self.floor * 10 ** (DETECTION / 10)
+        return max(self.floor, LEAST_FLOOR) * 10 ** (DETECTION / 10)
 
 
 def plan(fraction, record=RECORD, fref=FREF):
