@@ -5,7 +5,7 @@ CORNER ?= tt
 COSIM := build/cosim/mash_cosim.so
 MODEL := build/model/vco.osdi build/model/divider.so
 
-.PHONY: all test loop loop-whole model signoff lint clean
+.PHONY: all test loop loop-whole model pump-table signoff lint clean
 
 all: $(COSIM) $(MODEL)
 
@@ -37,6 +37,19 @@ loop-whole: all
 	SIGNOFF_HEADER=$(RUN)/header.spice SIGNOFF_NETLIST=$(RUN)/cells.spice SIGNOFF_DIR=build/whole/$(CORNER) \
 	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(RUN)/header.spice) $(PYTHON) -m bench.loop --whole
 	cp build/whole/$(CORNER)/lock_whole.png doc/plots/lock_whole_$(CORNER).png
+
+# the pump table, centred on a blocks run at tt and checked at the corners after it
+# (about 40 minutes for three); a missed row does not stop the target, missing figures do
+PUMP_CORNERS ?= tt ss ff
+BLOCKS := build/signoff/kemfracsyn.sim.blocks/spec/blocks
+pump-table:
+	for corner in $(PUMP_CORNERS); do \
+	  signoff sim $(CONFIG) blocks --corner $$corner; \
+	  rm -rf build/pump-table/$$corner && mkdir -p build/pump-table/$$corner/vco && \
+	  cp $(BLOCKS)/$$corner/command.log $(BLOCKS)/$$corner/header.spice build/pump-table/$$corner/ && \
+	  cp $(BLOCKS)/$$corner/vco/vco_table.csv build/pump-table/$$corner/vco/ || exit 1; \
+	done
+	$(PYTHON) -m model.pumptable $(addprefix build/pump-table/,$(PUMP_CORNERS))
 
 # the behavioural loop alone
 model: all
