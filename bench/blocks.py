@@ -1,9 +1,11 @@
 """Every block's bench at one corner, and the figures that combine them."""
 
+import re
 import sys
 from pathlib import Path
 
 from bench import bias, cml2cmos, cp, divider, lf, outbuf, pfd, run, vco
+from model import loopgain, pumptable, spice, spur
 
 BENCHES = (vco, cml2cmos, outbuf, divider, pfd, cp, lf, bias)
 
@@ -38,7 +40,43 @@ def measure(folder, benches=BENCHES):
     ripple = figures["cp_ripple_uv"] * 1e-6
     gain = figures["kvco_max_mhz_per_v"] * 1e6
     figures["reference_spur_dbc"] = float(cp.reference_spur_dbc(ripple, gain))
+
+    # the loop model's figures belong to the whole blocks run alone
+    if set(benches) != set(BENCHES):
+        return figures
+
+    # the loop at every band code, with the table that the logic holds
+    try:
+        vdd = supply()
+        table = vco.read_table(folder / "vco" / "vco_table.csv")
+        codes = pumptable.read()
+        figures |= loopgain.figures(table, figures, codes, vdd)
+    except (OSError, ValueError) as failure:
+        raise BlockError(f"loop model: {failure}") from failure
+
+    # The spur needs the pump's charge against phase. Without it the figure is
+    # left out, so that its row reads as not measured, and the other figures stand.
+    try:
+        curve = spur.read_curve(folder / "cp" / spur.CURVE_FILE)
+        loops, scales = spur.corner_loops(table, loopgain.pump_currents(figures), loopgain.filter_values(figures),
+                                          codes, vdd)
+        tone, found = spur.figures(curve, loops, scales, folder)
+    except (OSError, ValueError) as failure:
+        print(f"blocks bench: fractional_spur_dbc not measured: {failure}", file=sys.stderr)
+    else:
+        figures |= found
+        print(f"fractional spur: {found['fractional_spur_dbc']:.1f} dBc at N.f = {tone.fraction.ratio:.8f}, "
+              f"{tone.offset / 1e3:.3f} kHz offset ({'seen' if tone.seen else 'none seen, detection limit'})")
     return figures
+
+
+def supply():
+    """The corner's supply, from the header that the sign-off command hands the bench."""
+    header, _ = spice.corner_files()
+    found = re.search(r"^\.param vdd=(\S+)", Path(header).read_text(), re.M)
+    if not found:
+        raise BlockError(f"{header} sets no vdd")
+    return float(found.group(1))
 
 
 if __name__ == "__main__":

@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A 3-bit linear pump code rounded the loop gain by ±9.9%, leaving too little of the bandwidth window for Kvco.
      - Medium
      - A 4-bit geometric pump code from a 16-entry table indexed by band code.
-     - The pump bench measures every code's current and the worst step (cp_steps row). The bandwidth and peaking rows at every band code are not built yet.
+     - The pump bench measures every code's current and the worst step (cp_steps row). The bandwidth and peaking rows judge the loop at both ends and the middle of every band's capture range, with the table that the logic holds, at every corner.
    * - 10
      - Every accumulator adding 2F + 1 drops the shaping to first order, with a spur near 0 dBc at F = 2^-10.
      - High
