@@ -16,7 +16,7 @@ Centred at tt, the table read 4 for bands 0 to 4, 5 for bands 5 to 11 and 6 for 
 
 ## Results
 
-The figures come from the model, fed by the block benches of `signoff sim signoff/kemfracsyn.toml blocks` at each corner on the schematics with wire loads. The runs at ss and ff printed the centred table's figures, and the committed table's figures below were computed from the same runs' bench figures.
+The figures come from the model, fed by the block benches of `signoff sim signoff/kemfracsyn.toml blocks` at each corner on the schematics with wire loads. The run at tt printed the committed table's figures. The runs at ss and ff printed the centred table's, and the committed table's figures below were computed from the same runs' bench figures, which do not depend on the table.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|

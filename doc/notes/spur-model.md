@@ -39,7 +39,14 @@ These figures come from the model alone, run here on synthetic curves in the arc
 
 The near-integer spur scales with the step, 20 dB a decade, and hardly depends on the beat between 1 and 200 kHz, because the loop follows the balancing lateness inside its bandwidth. The review's figures for ±0.55 fC and ±0.25 fC came from the pump's curves at 290 ps and 410 ps of overlap, which are bent elsewhere as well, so they do not follow the step alone. The straight line's -102 dBc lies below what the record can see, because the modulator's own shaped noise puts -98 dBc into a lobe at 400 kHz. The model bounds it at -88 dBc.
 
-A curve straight within ±0.1 fC (the architecture's target) leaves about -44 dBc near an integer, which meets the -40 dBc row but not the -50 dBc stretch row.
+In each corner's own loops (band, pump code and Kvco of every fraction's lock point, from the runs of `signoff sim signoff/kemfracsyn.toml blocks` at tt, ss and ff), a synthetic curve of the code 5 pump's slope (31.5 µA) with a step gives the figures below. The scaling to another code moves step and slope alike, so a step is worth 1.5 fC / 31.5 µA (48 ps) at every corner, against 38 ps at 40 µA in the nominal loop, and the spur stands about 2 dB higher.
+
+| Step at code 5 | tt (dBc) | ss (dBc) | ff (dBc) |
+|---|---|---|---|
+| ±1.5 fC | -18.2 | -18.2 | -18.2 |
+| ±0.1 fC | -41.6 | -41.6 | -41.5 |
+
+A curve straight within ±0.1 fC (the architecture's target) therefore meets the -40 dBc row by 1.5 dB and misses the -50 dBc stretch row. The stretch row needs a step of about ±0.04 fC, since the spur follows the step at 20 dB a decade.
 
 ## Cost
 
