@@ -1,11 +1,14 @@
-"""Every block's bench at one corner, and the figures that combine them."""
+"""The block benches that the model and the locked rows need, at one corner, and the model's figures.
+
+The divider chain's walk has a bench of its own, because it takes longer than
+all of these together and no model figure needs it."""
 
 import sys
 from pathlib import Path
 
-from bench import bias, cml2cmos, cp, divider, lf, outbuf, pfd, run, vco
+from bench import bias, cml2cmos, cp, lf, outbuf, pfd, run, vco
 
-BENCHES = (vco, cml2cmos, outbuf, divider, pfd, cp, lf, bias)
+BENCHES = (vco, cml2cmos, outbuf, pfd, cp, lf, bias)
 
 
 class BlockError(RuntimeError):
