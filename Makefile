@@ -19,9 +19,17 @@ $(MODEL) &: model/vco.va model/divider.sv model/behavioural.py $(COSIM)
 test: all lint
 	$(PYTHON) -m pytest -q tests/
 
+LOGIC_RTL := rtl/kemfracsyn_logic.sv rtl/registers.sv rtl/sequencer.sv rtl/band_search.sv \
+	rtl/lock_detect.sv rtl/word_capture.sv rtl/synchronizer.sv rtl/reset_sync.sv rtl/mash.sv
+NO_LATCHES := select -assert-none t:\$$dlatch t:\$$adlatch t:\$$_DLATCH_*
+
 lint:
 	verilator --lint-only -Wall rtl/mash.sv
 	yosys -q -p "read_slang rtl/mash.sv; synth -top mash; check -assert"
+	verilator --lint-only -Wall -Irtl --top-module kemfracsyn_logic $(LOGIC_RTL)
+	verilator --lint-only -Wall -Irtl --top-module logic_cosim rtl/logic_cosim.sv $(LOGIC_RTL)
+	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC_RTL); synth -top kemfracsyn_logic; check -assert; $(NO_LATCHES)"
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/logic_cosim.sv $(LOGIC_RTL); synth -top logic_cosim; check -assert; $(NO_LATCHES)"
 
 # the closed transistor loop at one corner, with its lock transient
 loop: all

@@ -5,6 +5,7 @@ module mash (
     input  logic        rst_n,
     input  logic [4:0]  nint,
     input  logic [23:0] frac,
+    input  logic        first_only,
     output logic [3:0]  p
 );
 
@@ -48,10 +49,13 @@ module mash (
     // Stage 1 is delayed by two cycles and stage 2 by one, matching the
     // pipeline, so y = x(n-2) - (1 - z^-1)^3 e3 and lies in -3..+4. The sum is
     // taken modulo 64, which holds a negative y as two's complement.
+    // With first_only set, y is the first stage's carry alone, so the divider
+    // stays within one VCO period of its ideal phase during a band race.
     always_comb begin
-        y = 6'(carry1_d2)
-          + 6'(carry2_d1) - 6'(carry2_d2)
-          + 6'(carry3) - 6'({carry3_d1, 1'b0}) + 6'(carry3_d2);
+        y = 6'(carry1_d2);
+        if (!first_only)
+            y = y + 6'(carry2_d1) - 6'(carry2_d2)
+                  + 6'(carry3) - 6'({carry3_d1, 1'b0}) + 6'(carry3_d2);
         word = 4'(6'(nint) + y - 6'd16);
     end
 

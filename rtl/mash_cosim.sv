@@ -8,11 +8,12 @@ module mash_cosim (
 );
 
     mash modulator (
-        .clk   (din[0]),
-        .rst_n (din[1]),
-        .nint  (din[6:2]),
-        .frac  (din[30:7]),
-        .p     (dout)
+        .clk        (din[0]),
+        .rst_n      (din[1]),
+        .nint       (din[6:2]),
+        .frac       (din[30:7]),
+        .first_only (1'b0),
+        .p          (dout)
     );
 
 endmodule

@@ -6,6 +6,7 @@ module mash_tb;
     logic        rst_n = 1'b0;
     logic [4:0]  nint;
     logic [23:0] frac;
+    logic        first_only = 1'b0;
     logic [3:0]  p;
     int          cycles;
     int          restart;

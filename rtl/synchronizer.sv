@@ -1,0 +1,21 @@
+`timescale 1ns / 1ps
+
+module synchronizer #(
+    parameter int WIDTH = 1
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
+);
+
+    logic [WIDTH-1:0] meta;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            {q, meta} <= '0;
+        else
+            {q, meta} <= {meta, d};
+    end
+
+endmodule
