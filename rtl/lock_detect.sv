@@ -81,13 +81,17 @@ module lock_detect (
             agreed <= 1'b0;
             locked <= 1'b0;
             lost <= locked && reference_lost;
+        end else if (!based) begin
+            base <= count;
+            based <= 1'b1;
+            window <= '0;
+            lost <= 1'b0;
         end else begin
             window <= window + 7'd1;
             lost <= 1'b0;
             if (boundary) begin
                 base <= count;
-                based <= 1'b1;
-                if (based && !masked) begin
+                if (!masked) begin
                     agreed <= agree;
                     locked <= agree && (agreed || locked);
                     lost <= locked && !agree;

@@ -58,8 +58,8 @@ module registers #(
 
     // provisional until the loop model sets them
     localparam logic [7:0] RESET_HOLD   = 8'd64;
-    localparam logic [7:0] RESET_GEAR   = 8'd25;
-    localparam logic [7:0] RESET_SETTLE = 8'd28;
+    localparam logic [7:0] RESET_GEAR   = 8'd32;
+    localparam logic [7:0] RESET_SETTLE = 8'd36;
     localparam logic [7:0] RESET_SKIP   = 8'd24;
     localparam logic [7:0] RESET_MASK   = 8'd32;
 
