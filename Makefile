@@ -5,7 +5,7 @@ CORNER ?= tt
 COSIM := build/cosim/mash_cosim.so
 MODEL := build/model/vco.osdi build/model/divider.so
 
-.PHONY: all test loop loop-whole model signoff lint clean
+.PHONY: all test loop loop-whole model logic signoff lint clean
 
 all: $(COSIM) $(MODEL)
 
@@ -45,6 +45,10 @@ loop-whole: all
 	SIGNOFF_HEADER=$(RUN)/header.spice SIGNOFF_NETLIST=$(RUN)/cells.spice SIGNOFF_DIR=build/whole/$(CORNER) \
 	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(RUN)/header.spice) $(PYTHON) -m bench.loop --whole
 	cp build/whole/$(CORNER)/lock_whole.png doc/plots/lock_whole_$(CORNER).png
+
+# the logic bench: the logic around a behavioural PLL, and its reset test in Icarus
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 # the behavioural loop alone
 model: all

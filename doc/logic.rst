@@ -1,31 +1,299 @@
 Logic
 =====
 
-The logic runs on two clocks. The modulator and the p register run on divclk, a divider edge one to two VCO periods after the edge that the detector sees. The sequencer, band search, lock detection and register port run on refclk, the buffered reference from the detector's input stage.
+The logic powers up the loop, selects the oscillator band, closes the loop in gear, flags lock and drives the divider's modulus word. It runs on two clocks. The sequencer, band search, lock windows and register port run on refclk, the buffered reference from the detector's input stage. The modulator, the divider-side counters and the reference watchdog run on divclk, a divider edge 1 to 2 VCO periods after the edge that the detector sees.
 
-Only the modulator is built. The other parts below are described so that their rules are fixed before they are written, and each stands on the pending list of the sign-off configuration until it is built.
+The RTL is synthesisable SystemVerilog under rtl/, one module a file. ``kemfracsyn_logic`` is the top. It holds ``registers``, ``sequencer``, ``band_search``, ``lock_detect`` (with the watchdog), ``word_capture`` (the divclk side of the word transfer), ``mash`` and the small ``synchronizer`` and ``reset_sync`` cells. ``make lint`` runs Verilator's lint and a Yosys synthesis of the top with no latches allowed.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Clock
+     - Meaning
+   * - refclk
+     - in
+     -
+     - buffered 100 MHz reference
+   * - divclk
+     - in
+     -
+     - divider edge, 1 to 2 VCO periods after the detector's divider edge; stops while restart is high
+   * - rst_n
+     - in
+     - async
+     - reset, active low, released through a two-flop synchronizer in each clock domain
+   * - addr[5:0], wdata[7:0], wr, rd
+     - in
+     - refclk
+     - register port, sampled on the rising edge
+   * - rdata[7:0]
+     - out
+     - refclk
+     - read data, loaded on the edge that samples rd
+   * - bias_en
+     - out
+     - refclk
+     - powers the bias
+   * - vco_en
+     - out
+     - refclk
+     - starts the oscillator, converter, divider and output buffer
+   * - pump_en
+     - out
+     - refclk
+     - enables the pump
+   * - hold
+     - out
+     - refclk
+     - ties vctrl and the R1-C1 node to the selected preset
+   * - preset[1:0]
+     - out
+     - refclk
+     - 0 vsearch, 1 vref, 2 window low edge (0.35 V), 3 window high edge (vdd - 0.35 V)
+   * - gear
+     - out
+     - refclk
+     - pump at nine times, two thirds of R1 shorted
+   * - restart
+     - out
+     - refclk
+     - holds the divider chain; released on a refclk edge
+   * - band[3:0]
+     - out
+     - refclk
+     - oscillator bank code, 0 the highest frequency
+   * - icp[3:0]
+     - out
+     - refclk
+     - pump code from the pump table, indexed by band, one cycle after band
+   * - p[3:0]
+     - out
+     - divclk
+     - modulus word, modulus 16 + p
+   * - lock
+     - out
+     - both
+     - lock flag, cleared asynchronously by the watchdog
+
+Every output except lock is a flop output.
+
+Registers
+---------
+
+Addresses not listed read 0. Values marked provisional are set from the architecture's arithmetic and the logic bench, and stay provisional until the loop model sets them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Meaning
+   * - 0x00
+     - ID
+     - 7:0
+     - 0x4b
+     - read only
+   * - 0x01
+     - CONTROL
+     - 0 enable, 1 auto_recal, 2 skip
+     - 0
+     - enable starts the sequence and clearing it stops everything at once; auto_recal reruns the search after a loss of lock; skip lets a small step keep the band and the loop
+   * - 0x02
+     - STATUS
+     - 0 lock, 1 loss_of_lock, 2 cal_failed, 3 cal_done, 7:4 band
+     - 0x80
+     - loss_of_lock is sticky and cleared by writing 1 to bit 1; other bits are read only
+   * - 0x03
+     - NINT
+     - 4:0
+     - 24
+     - integer part, staged
+   * - 0x04
+     - F0
+     - 7:0
+     - 0
+     - fraction bits 7:0, staged
+   * - 0x05
+     - F1
+     - 7:0
+     - 0
+     - fraction bits 15:8, staged
+   * - 0x06
+     - F2
+     - 7:0
+     - 0
+     - fraction bits 23:16; the write transfers NINT, F2, F1 and F0 as one word
+   * - 0x07
+     - BAND
+     - 7 override, 3:0 band
+     - 0
+     - with override set, the next sequence uses this band and skips the search
+   * - 0x08
+     - HOLD_TIME
+     - 7:0
+     - 64
+     - refclk cycles that hold is given to settle at each preset (640 ns)
+   * - 0x09
+     - GEAR_LENGTH
+     - 7:0
+     - 32, provisional
+     - gear length in units of 16 refclk cycles (5.12 µs)
+   * - 0x0a
+     - SETTLE_TIME
+     - 7:0
+     - 36, provisional
+     - wait after gear before lock detection starts, units of 16 refclk cycles (5.76 µs)
+   * - 0x0b
+     - SKIP_LIMIT
+     - 7:0
+     - 24, provisional
+     - largest step that skip covers, in 1/256 of the ratio (0.094, 0.39% of 24)
+   * - 0x0c
+     - SLIP_MASK
+     - 7:0
+     - 32, provisional
+     - time the slip check is masked after a skipped step, units of 16 refclk cycles (5.12 µs)
+   * - 0x10 to 0x1f
+     - PUMP_TABLE
+     - 3:0
+     - rtl/pump_table.svh
+     - pump code for band codes 0 to 15
+
+The pump table's reset values come from ``rtl/pump_table.svh``, which ``python3 -m model.pumptable`` writes from a blocks run. The registers include it, so it is the only copy.
+
+The hold time is set from the filter bench's hold settling to 1 mV across the matched window, 473 ns at the worst corner of the first landing against its 500 ns row. 640 ns leaves 35% over the measured figure and 28% over the row, to cover a preset source that settles slower than the bench's and the band switch during the search.
+
+Sequence
+--------
+
+Setting enable raises bias_en and waits 1 µs. vco_en then rises with hold on at vsearch and pump_en low. restart is released in this phase, so the divider runs freely and a word written before enable crosses to divclk. After the hold time, and once the word transfer is acknowledged, the band search runs. It ends with hold at vref for the hold time, with restart high.
+
+On one refclk edge, hold falls, pump_en and gear rise and restart is released. Gear lasts GEAR_LENGTH and ends on a refclk edge. Lock detection starts SETTLE_TIME later. The flag rises after two consecutive windows of 128 refclk cycles whose divider counts are exactly 128, so at the earliest 2.56 µs after the settling time.
+
+Note that the detector holds UP from the first reference edge after restart until the first divider edge, which comes 31 VCO periods after the release. The pump therefore sources for about 13 ns at gear current as soon as it is enabled, and the first divider edges lag the reference by about 7 VCO periods (2.9 ns). The loop model sees both, because it runs this RTL.
+
+Band search
+-----------
+
+The search is a 4-bit successive approximation for the highest band code whose frequency at vsearch is still at or above the target, which is the band nearest above it. Each trial code is held with restart high for 4 refclk cycles, then raced.
+
+A race releases restart on a refclk edge. The reference counter counts 64 refclk edges from that edge, and the divider counter counts 64 divclk edges. The divider counter's done flag is sampled on the reference counter's 64th edge by a two-flop synchronizer, and a set flag means the VCO is fast. During a race the modulator runs its first accumulator alone (``first_only``), so the divider stays within one VCO period of its ideal phase. A race takes 70 refclk cycles, and the four of a search 2.8 µs.
+
+The divider's first cycle after restart lasts 31 VCO periods, and divclk and the restart flop add about two more, so the 64th divclk edge would come about nine VCO periods (0.6%) late. Each race therefore shortens nine divider cycles by one VCO period (``RACE_TRIM``). Counted through the pipeline, the error left is about two VCO periods (0.15%) at most over N.f from 23.4 to 24.6, because the first cycles do not scale with N.f and the first-order pattern starts at an arbitrary phase.
+
+When the search ends at band 0 or 15, one more race runs at that band with hold at the window's edge toward the target: preset 3 for band 0, preset 2 for band 15, after the hold time. Calibration fails if the VCO is still on the wrong side (slow at band 0, fast at band 15). The logic then parks with the VCO running at that band and preset, hold on, pump off and restart high. cal_failed stays set and no search runs again until a new word is transferred or enable is cleared.
+
+cal_done is set when the loop is closed and cleared when a new search starts. STATUS bits 7:4 give the band in use.
+
+Lock detection
+--------------
+
+A binary counter of divclk edges is held in Gray code in a divclk flop. The refclk side captures it on the falling refclk edge, 5 ns from the compared edges, and takes it into the rising-edge domain half a cycle later. In lock the Gray count changes within about 2 ns of the rising edge, so the capture never meets a change. Out of lock, a capture that meets a change costs at most one count.
+
+Each window compares the captured count with the one 128 cycles earlier. A window that disagrees while lock is set clears the flag and sets loss_of_lock. With auto_recal set and calibration not failed, the search then runs again. Otherwise detection continues, and the flag rises again after two good windows.
+
+The watchdog runs on divclk. It sees a toggle flop of the refclk domain through a synchronizer, and after eight divclk cycles without a change it sets a flag that clears the lock pin at once. The refclk side sees the flag when the reference returns. It then sets loss_of_lock, clears the flag's cause by a handshake, and either restarts the search (during the sequence, or in lock with auto_recal) or restarts detection. In the bench the pin falls 91 ns after the last reference edge.
+
+Word transfer and skip
+----------------------
+
+NINT, F0 and F1 are staged. The write of F2 stages that byte and requests a transfer. The whole 29-bit word is loaded into a held register and a request toggle flips. The divclk side synchronizes the toggle, loads the word in one divclk edge and returns the toggle as an acknowledge. A second transfer waits until that acknowledge is back, so the held word never moves under the capture. A change across an integer therefore never passes through a wrong ratio.
+
+Every transfer restarts the search, except in lock with skip set and a step (new word less old, in magnitude) below SKIP_LIMIT. Such a step keeps the band and the loop, and masks the slip check for SLIP_MASK. Because divclk stops while restart is high, the search phase that follows a transfer keeps restart low until the acknowledge returns.
 
 Modulator
 ---------
 
-Three pipelined 25-bit accumulators form a MASH 1-1-1 modulator ("A Multiple Modulator Fractional Divider", sections II and IV). The first accumulator adds 2F + 1, so its lowest bit is held set and short limit cycles are broken. Each later accumulator adds the sum of the stage before. The carries are recombined through differentiators whose delays match the pipeline, so the noise transfer is exactly (1 - z^-1)^3 and y lies in -3..+4. The registered output is p = Nint + y - 16.
+Three pipelined 25-bit accumulators form a MASH 1-1-1 modulator ("A Multiple Modulator Fractional Divider", sections II and IV). The first accumulator adds 2F + 1, so its lowest bit is held set and short limit cycles are broken. Each later accumulator adds the sum of the stage before. The carries are recombined through differentiators whose delays match the pipeline, so the noise transfer is exactly (1 - z^-1)^3 and y lies in -3..+4. The registered output is p = Nint + y - 16. With ``first_only`` set, y is the first stage's carry alone. The port is low outside a race, and the modulator is then bit-exact with its model.
 
-The p word is launched on divclk, 1.3 to 1.5 VCO periods after the divider edge that the detector sees, and sets the length of the divider cycle after the one in which it is launched. The cells read p3, p2, p1 and p0 at the VCO edges 7, 3, 1 and 0 before the edge that ends that cycle, so a word must settle within N - 8 VCO periods of divclk, where N is the modulus of the cycle in which it is launched (5.0 ns for N = 20 at 2.4 GHz), and hold to the end of the cycle. The 2.4 ns budget of the architecture leaves margin for the clock tree, the register and the route. A word that arrives late gives a wrong count (for Nint = 24 and y going from 0 to -1, p goes from 1000 to 0111, and a late p3 makes the divider count 31 instead of 23).
+The p word is launched on divclk and sets the length of the divider cycle after the one in which it is launched. The cells read p3, p2, p1 and p0 at the VCO edges 7, 3, 1 and 0 before the edge that ends that cycle, so a word must settle within N - 8 VCO periods of divclk, where N is the modulus of the cycle in which it is launched (5.0 ns for N = 20 at 2.4 GHz), and hold to the end of the cycle. The 2.4 ns budget of the architecture leaves margin for the clock tree, the register and the route. A word that arrives late gives a wrong count (for Nint = 24 and y going from 0 to -1, p goes from 1000 to 0111, and a late p3 makes the divider count 31 instead of 23).
 
-Rules for the parts not built yet
----------------------------------
+Timing exceptions
+-----------------
 
-Timing constraint of the p word
-   The flow script must constrain the path from the divclk pin through the clock tree and the p register to the p pins to 2.4 ns at the slow and fast corners, in addition to the 8.0 ns period, and report it in the setup slack. The loop bench and the model must apply the routed delay of p once the flow gives it.
+The flow must apply these:
 
-Sequencer
-   Every transfer of a new Nint and F word starts the band search and the lock sequence, because a step of 20 MHz needs about 0.4 V more control and can leave the pump's matched window. A control bit lets a small step inside the matched window skip the search.
+* divclk to the p pins, clock tree included, at most 2.4 ns at the slow and fast corners, besides the 8.0 ns period of divclk.
+* The Gray capture flop runs on the falling refclk edge and feeds a rising-edge flop, a half-cycle path of 5 ns.
+* Paths between refclk and divclk are asynchronous, except through the synchronizers. The word held for the transfer and race_mode are quasi-static: the word stays still from the request until the acknowledge, and race_mode changes only while the divider is held or the pump is off.
+* restart also resets the divclk race and lock counters asynchronously, through a reset synchronizer released by divclk. Its release comes at least 31 VCO periods before the first divclk edge.
+* lock is the AND of a refclk flop and a divclk flop.
 
-Lock detection
-   The lock flag stays low until gear has ended and a settling time set from the model has passed. Only then is exact agreement of the divider and reference counts over two consecutive windows of 128 cycles required. The divider count is captured on the falling refclk edge and crosses in Gray code. A slip of one count sets the sticky loss-of-lock bit. The model run fails if the flag rises before the output is within 1 ppm and 20 ps.
+Co-simulation wrapper
+---------------------
 
-Reference watchdog
-   A watchdog clocked by divclk clears the lock output pin asynchronously and sets the loss-of-lock bit after a few divider cycles without a refclk edge, because every other part of the lock logic and the register port stop with the reference. The logic bench includes a stopped-reference case.
+``rtl/logic_cosim.sv`` puts the top in ngspice's d_cosim with one input and one output vector, because vlnggen reorders ports. It builds with vlnggen given ``-I`` for rtl/, for the pump table.
 
-Register port
-   An 8-bit synchronous bus on refclk (addr[5:0], wdata, wr, rd, rdata) holds control, Nint, F, band override, the pump table, gear length, status and an ID. Nint and F are staged together and cross by a toggle handshake as one word when the last byte of F is written.
+.. list-table::
+   :header-rows: 1
+
+   * - Vector
+     - Bits
+   * - din[31:0]
+     - {frac[23:0], nint[4:0], rst_n, divclk, refclk}
+   * - dout[28:0]
+     - {status[7:0], lock, p[3:0], icp[3:0], band[3:0], restart, gear, preset[1:0], hold, pump_en, vco_en, bias_en}
+
+After reset the wrapper waits four refclk edges, writes NINT, F0, F1 and F2, then CONTROL with enable and auto_recal. It then reads STATUS on every cycle, so status holds the register as last read. When nint or frac changes, it writes the word again.
+
+Logic bench
+-----------
+
+``python3 -m bench.logic`` (``make logic``, or the sign-off's logic bench) builds the top with a behavioural PLL in C++ (bench/logic/harness.cpp) under Verilator, and runs one case a process. The oscillator follows band and vctrl through the table that the oscillator bench wrote at tt (tests/cases/vco_table_tt.csv, schematic). The filter is R1, C1, C2, R3 and C3 of the architecture, with gear's R1/3, and hold ties the R1-C1 node through 374 ohm (473 ns to 1 mV across the window) and vctrl through 1 kohm to the preset. The pump delivers the code's current (20 µA times 4^(code/15)) while the detector's UP or DN alone is set, nine times in gear. The divider counts VCO cycles and reads p as the cells do, with 31 periods of latency after restart. divclk follows the divider edge by 1.4 VCO periods, and refclk outputs reach the blocks 0.3 ns after their edge. Divclk flops change 0.35 ns after their edge (an estimate at tt), and 0.2 ns in the two pattern cases (an estimate at ff).
+
+The bench takes the loop as settled when the phase error, with the modulator's pattern removed through the VCO cycles that each divider cycle counted, stays within 20 ps of its final value (the mean of the last microsecond), and the VCO frequency averaged over every 1 µs window stays within 1 ppm of the target. The loop is not settled if that time comes within 2 µs of the end of the span.
+
+Each case prints its checks, and ``failures`` counts those that fail. The Icarus reset test prints ``unknown_outputs``, the number of outputs found X or Z at four points: in reset before any clock edge, in reset with both clocks running, after release and eight edges of each clock, and after a read of every address. Icarus cannot read the pump table's unpacked localparam array, so it runs the top as Yosys's read_slang elaborates it (``proc``, ``flatten``, written out as Verilog).
+
+.. list-table:: One run of ``signoff sim signoff/kemfracsyn.toml logic --corner tt``, behavioural loop with the schematic oscillator's table
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+     - Result
+   * - cold_2340, cold_2400, cold_2460
+     - enable to lock at 2.34, 2.40, 2.46 GHz: bias 1 µs before the VCO, hold within 1 mV at every race, band against the table, release on one edge, lock within 25 µs, lock not before settling, final frequency within 1 ppm, status
+     - bands 10, 7, 5; lock at 18.82 µs after reset; loop settled at 13.26, 16.58, 12.71 µs
+   * - edge_high, edge_low
+     - targets that need the extra race at band 0 and 15, and pass it
+     - bands 0 and 15; lock at 20.13 µs; settled at 18.42 and 19.50 µs
+   * - fail_high, fail_low
+     - table scaled so that band 0 at 1.45 V misses 2.46 GHz, and band 15 at 0.35 V misses 2.34 GHz, by 0.7%: cal_failed alone, five races, parked at band 0 preset 3 and band 15 preset 2, no race in the next 28 µs, no lock
+     - all pass
+   * - stopped_reference
+     - reference stopped for 3 µs in lock: pin falls within 150 ns and stays low, loss_of_lock set, search reruns, relock
+     - pin falls after 91 ns; relock at 47.1 µs
+   * - integer_step
+     - 23.99 to 24.01 in lock with skip: the divclk side sees only the two words, no search, lock held, loss_of_lock clear, final frequency
+     - all pass
+   * - whole_range
+     - 23.4 to 24.6 in lock with skip set: the search reruns and the loop relocks
+     - relock at 47.6 µs
+   * - skip_below, skip_above
+     - steps of 0.95 and 1.05 times SKIP_LIMIT with skip: the first keeps band and lock, the second reruns the search
+     - all pass
+   * - loss_recalibrate, loss_hold
+     - the oscillator pushed 3% off for 400 ns in lock: the flag falls, loss_of_lock is set, the search reruns only with auto_recal, relock
+     - relock at 46.6 and 31.6 µs
+   * - pattern_2460, pattern_near_integer
+     - 100,000 refclk cycles in lock at 24.6 and at 24 + 2^-20, with the modulator's pattern on the divider edges: no false slip, no search, moduli spanning the pattern
+     - lock held; moduli 21 to 28 and 21 to 27
+   * - reset test
+     - outputs X or Z after reset, in Icarus
+     - 0
+
+The run reports failures = 0 over 104 checks and unknown_outputs = 0. It took 33 s of CPU on one core, 28 s of which build the harness. The planted fault tests/faults/logic_nint_transfer.patch (a write of NINT also transfers the word) gave failures = 3 in the integer_step case, on a copy of the tree.
+
+Limits of the bench
+-------------------
+
+The loop is behavioural and at tt only: the pump is ideal and matched in gear, and the detector has no dead zone or reset pulse. The settling figures above are the harness's own, not the lock time of the specification, which the loop model gives. The gear length and settling time were chosen so that the flag follows the harness's settling at every target it runs.
+
+Capturing the Gray count on the rising refclk edge gave no false slip in the pattern cases, because the count changes 1.4 VCO periods and a flop delay after the divider edge, and the divider edge came no earlier than 0.73 ns before the reference. The falling-edge capture is kept for the margin that it gives, and that variant is not used as the planted fault.

@@ -41,8 +41,8 @@ module lock_detect (
     end
 
     // capture on the falling reference edge
-    // In lock the gray count moves within about 3 ns after the rising edge,
-    // so the falling edge never meets a change. A change met out of lock
+    // In lock the gray count moves within about 2 ns of the rising edge, so
+    // the falling edge never meets a change. A change met out of lock
     // costs one count, and the half cycle to the next rising edge lets the
     // capture flop settle.
     always_ff @(negedge refclk or negedge ref_rst_n) begin

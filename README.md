@@ -52,6 +52,7 @@ The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Ver
 | `make loop` | builds the modulator and the model, runs the whole transistor loop at tt (`CORNER=ss` or `ff` for another corner), prints its lock figures and writes doc/plots/lock_tt.png |
 | `make test` | builds everything and runs the unit tests of the measurement code, the modulator and the model, with the RTL lint |
 | `make model` | runs the behavioural loop alone |
+| `make logic` | runs the logic bench: the logic around a behavioural PLL in Verilator, and its reset test in Icarus |
 | `make signoff` | runs `signoff run signoff/kemfracsyn.toml`, every bench at every corner |
 | `bash .ci/run` | what CI runs: installs the Python packages, `make test`, then the sign-off of every configuration, and prints signoff/pending |
 
@@ -61,7 +62,7 @@ The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Ver
 |---|---|
 | analog/ | the leaf blocks (pfd, cp, lf, vco, coil, cml2cmos, div23, bias, outbuf), the divider chain and the loop top |
 | bench/ | ngspice decks of every block and of the loop, with the Python that runs them and turns their waveforms into figures |
-| rtl/ | the modulator and its wrapper for d_cosim |
+| rtl/ | the logic: modulator, sequencer, band search, lock detection, registers and the top, with wrappers for d_cosim |
 | model/ | the behavioural loop (Verilog-A oscillator, divider model, the modulator), the linear loop model, the bit-exact modulator model and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ |
