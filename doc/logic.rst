@@ -289,7 +289,7 @@ Each case prints its checks, and ``failures`` counts those that fail. The Icarus
      - outputs X or Z after reset, in Icarus
      - 0
 
-The run reports failures = 0 over 104 checks and unknown_outputs = 0. It took 33 s of CPU on one core, 28 s of which build the harness. The planted fault tests/faults/logic_nint_transfer.patch (a write of NINT also transfers the word) gave failures = 3 in the integer_step case, on a copy of the tree.
+The run reports failures = 0 over 104 checks and unknown_outputs = 0. It took 33 s of CPU on one core, 28 s of which build the harness. The planted fault tests/faults/logic_nint_transfer.patch (a write of NINT also transfers the word), applied to a copy of the tree, gave failures = 4: the integer_step case saw the word 24.99, a search and a drop of lock, and the whole_range case saw the word 24.4.
 
 Limits of the bench
 -------------------

@@ -6,6 +6,9 @@ import numpy as np
 import pytest
 
 from bench import logic, vco
+from model import mash
+
+ROOT = Path(__file__).resolve().parent.parent
 
 GOOD = """case cold_2400
 check band_found pass band 7 against 7 from the table at vsearch
@@ -243,3 +246,36 @@ def test_measured_fails_on_a_missing_or_garbled_record(tmp_path):
     empty.write_text("")
     with pytest.raises(logic.LogicError):
         logic.measured(figures, empty)
+
+
+# the modulator's race mode
+
+def first_order_words(nint, frac, cycles):
+    """p after each clock edge with the first accumulator alone, through the same carry delays."""
+    step, mask = 2 * frac + 1, (1 << 25) - 1
+    total = carry = delayed = twice = 0
+    words = []
+    for _ in range(cycles):
+        words.append(nint + twice - 16)
+        twice, delayed = delayed, carry
+        total += step
+        carry, total = total >> 25, total & mask
+    return np.array(words)
+
+
+@pytest.mark.parametrize("nint, frac", [(24, mash.frac_word(0.3)), (23, mash.frac_word(0.99))])
+def test_first_only_runs_the_first_accumulator_alone(tmp_path, nint, frac):
+    image = tmp_path / "mash_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "mash_tb", "-o", str(image), str(ROOT / "tests" / "cases" / "mash_tb.sv"),
+                    str(ROOT / "rtl" / "mash.sv")], check=True, capture_output=True)
+    out = tmp_path / "p.txt"
+    cycles = 4000
+    subprocess.run(["vvp", "-n", str(image), f"+nint={nint}", f"+frac={frac}", f"+cycles={cycles}", "+first_only",
+                    f"+out={out}"], check=True, capture_output=True)
+    words = np.array([int(word, 16) for word in out.read_text().split()])
+    assert words[0] == mash.RESET_P
+    assert np.array_equal(words[1:], first_order_words(nint, frac, cycles))
+    # once the carry delays fill, within one VCO period of the ideal phase, and unlike the third-order words
+    drift = np.cumsum(words[1:] + 16 - mash.ratio(nint, frac))
+    assert np.ptp(drift[2:]) <= 1.0 + 1e-6
+    assert not np.array_equal(words[1:], mash.sequence(nint, frac, cycles).p)

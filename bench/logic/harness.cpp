@@ -1,4 +1,3 @@
-// Behavioural PLL around the logic top, one case a run.
 // usage: harness CASE key=value ...
 
 #include <algorithm>
@@ -81,7 +80,7 @@ class Settings {
     std::map<std::string, std::string> values_;
 };
 
-// oscillator table: frequency against control voltage for each band
+// oscillator table
 class Oscillator {
   public:
     Oscillator(const std::string& path, double scale) {
@@ -121,8 +120,7 @@ struct Loop {
     double vdd, search_offset, window_margin;
 };
 
-// C2 and R1-C1 from the pump node to ground, R3 to vctrl with C3. Hold ties
-// the R1-C1 node and vctrl to the preset. Trapezoidal steps between events.
+// loop filter, trapezoidal steps between events
 class Filter {
   public:
     explicit Filter(const Loop& loop) : loop_(loop) {}
@@ -364,8 +362,8 @@ class Bench {
         divider_step();
     }
 
-    // four 2/3 cells: p3, p2 and p1 read 7, 3 and 1 edges before the output
-    // edge, p0 at it, and the bits read in one cycle set the next one's length
+    // The cells read p3, p2 and p1 7, 3 and 1 edges before the output edge
+    // and p0 at it, and the bits read in one cycle set the next one's length.
     void divider_step() {
         if (pins_.restart) {
             remaining_ = 30;
@@ -527,7 +525,7 @@ class Bench {
     std::vector<HostOperation> host_;
 };
 
-// checks and the settling of the harness's own loop
+// checks
 
 class Report {
   public:
@@ -561,9 +559,8 @@ std::string hexadecimal(int value) {
 
 std::string microseconds(double t) { return std::isfinite(t) ? format("%.3f us", t * 1e6) : "never"; }
 
-// The record of divider edges and VCO cycles that the bench measures
-// settling and frequency from. A case asks for a measurement by printing the
-// span and ratio it applies to.
+// The bench measures settling and frequency from this record, over the span
+// and at the ratio that a case prints as figures.
 void write_record(const Bench& bench, const std::string& path, double until) {
     FILE* file = std::fopen(path.c_str(), "w");
     if (!file) fail("cannot write " + path);
@@ -574,9 +571,8 @@ void write_record(const Bench& bench, const std::string& path, double until) {
     std::fclose(file);
 }
 
-// Bands that the search may end on: the highest code still at or above the
-// target at vsearch, or a neighbour whose frequency there lies within the
-// race's resolution of the target.
+// A neighbour of the band nearest above the target at vsearch may win a race
+// when its frequency there lies within the race's resolution of the target.
 std::vector<int> expected_bands(const Oscillator& oscillator, double target, double vsearch) {
     constexpr double RESOLUTION = 1.5e-3;
     int chosen = -1;
@@ -649,7 +645,7 @@ struct Case {
         report.check("band_found", right, "band " + std::to_string(found) + " against " + allowed + " from the table at vsearch");
     }
 
-    // the flag rises in time; the bench judges it against the loop's settling
+    // lock time, and the spans that the bench measures
     void check_lock(Bench& bench, double ratio, double end, double limit) {
         double from = bench.bias_rises.empty() ? 0.0 : bench.bias_rises.front();
         double rise = bench.lock_rise(from);
@@ -773,7 +769,6 @@ void stopped_reference(Case& run) {
     run.report.check("relocked", again < 70e-6, "lock again at " + microseconds(again));
 }
 
-// a new word in lock; skip selects the control bit
 void word_step(Case& run, double before, double after, bool skip_expected, double end) {
     Bench bench(run.settings, run.loop, 1.0);
     run.start(bench, before, ENABLE | AUTO_RECAL | SKIP);
@@ -824,7 +819,7 @@ void loss_of_lock(Case& run, bool recalibrate) {
     bool locked = bench.lock_pin();
     run.report.check("locked_before", locked, locked ? "lock high at 28 us" : "lock low at 28 us");
     int races = bench.race_count();
-    // the oscillator jumps 3% for 400 ns, about five reference periods of phase
+    // 3% for 400 ns moves the divider about a reference period
     bench.kick(28.2e-6, 28.6e-6, 0.03);
     bench.run_until(32e-6);
     run.report.check("lock_dropped", bench.lock_fall(28.2e-6) < 32e-6, "lock fell at " + microseconds(bench.lock_fall(28.2e-6)));
@@ -841,7 +836,6 @@ void loss_of_lock(Case& run, bool recalibrate) {
     run.keep(bench);
 }
 
-// divider edges placed by the modulator's pattern, at the fast corner's flop delay
 void pattern(Case& run, double ratio, int cycles) {
     Bench bench(run.settings, run.loop, 1.0);
     run.start(bench, ratio, ENABLE | AUTO_RECAL);

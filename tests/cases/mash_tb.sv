@@ -30,6 +30,8 @@ module mash_tb;
             $fatal(1, "plusargs nint, frac, cycles and out are required");
         if (!$value$plusargs("restart=%d", restart))
             restart = 0;
+        if ($test$plusargs("first_only"))
+            first_only = 1'b1;
         out = $fopen(path, "w");
 
         // word in reset, then the run
