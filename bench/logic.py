@@ -23,7 +23,7 @@ RESET_BENCH = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
 
 CASES = ("cold_2340", "cold_2400", "cold_2460", "edge_high", "edge_low", "fail_high", "fail_low",
          "stopped_reference", "integer_step", "whole_range", "skip_below", "skip_above",
-         "loss_recalibrate", "loss_hold", "pattern_2460", "pattern_near_integer")
+         "loss_recalibrate", "loss_hold", "override", "registers", "pattern_2460", "pattern_near_integer")
 PATTERN_CASES = ("pattern_2460", "pattern_near_integer")
 RESET_POINTS = ("in_reset", "in_reset_with_clocks", "after_release", "after_reads")
 
@@ -123,6 +123,7 @@ def settings(table, case, table_file):
         "fail_low_scale": 2.34e9 * (1 + FAIL_MARGIN) / frequency(15, low),
         "skip_below": 0.95 * limit, "skip_above": 1.05 * limit,
         "pattern_cycles": PATTERN_CYCLES,
+        "override_band": max(band for band in range(16) if frequency(band, vsearch) >= 2.4e9),
     }
     return [f"{key}={value}" if isinstance(value, (str, Path)) else f"{key}={value:.12g}"
             for key, value in values.items()]

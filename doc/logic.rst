@@ -282,6 +282,12 @@ Each case prints its checks, and ``failures`` counts those that fail. The Icarus
    * - loss_recalibrate, loss_hold
      - the oscillator pushed 3% off for 400 ns in lock: the flag falls, loss_of_lock is set, the search reruns only with auto_recal, relock
      - relock at 46.6 and 31.6 µs
+   * - override
+     - BAND with override set to the band that the search finds at 2.40 GHz: no race, that band at pump enable, lock, status
+     - band 7; lock at 15.99 µs
+   * - registers
+     - ID, read back of every writable register, the pump table's reset entry against icp, icp following a table write, an unused address reading 0
+     - all pass
    * - pattern_2460, pattern_near_integer
      - 100,000 refclk cycles in lock at 24.6 and at 24 + 2^-20, with the modulator's pattern on the divider edges: no false slip, no search, moduli spanning the pattern
      - lock held; moduli 21 to 28 and 21 to 27
@@ -289,7 +295,7 @@ Each case prints its checks, and ``failures`` counts those that fail. The Icarus
      - outputs X or Z after reset, in Icarus
      - 0
 
-The run reports failures = 0 over 104 checks and unknown_outputs = 0. It took 33 s of CPU on one core, 28 s of which build the harness. The planted fault tests/faults/logic_nint_transfer.patch (a write of NINT also transfers the word), applied to a copy of the tree, gave failures = 4: the integer_step case saw the word 24.99, a search and a drop of lock, and the whole_range case saw the word 24.4.
+The run reports failures = 0 over 113 checks and unknown_outputs = 0. It took 35 s of CPU on one core, about 28 s of which build the harness. The planted fault tests/faults/logic_nint_transfer.patch (a write of NINT also transfers the word), applied to a copy of the tree, gave failures = 4: the integer_step case saw the word 24.99, a search and a drop of lock, and the whole_range case saw the word 24.4.
 
 Limits of the bench
 -------------------

@@ -30,8 +30,14 @@ constexpr int ADDR_NINT = 0x03;
 constexpr int ADDR_F0 = 0x04;
 constexpr int ADDR_F1 = 0x05;
 constexpr int ADDR_F2 = 0x06;
+constexpr int ADDR_ID = 0x00;
+constexpr int ADDR_BAND = 0x07;
+constexpr int ADDR_HOLD = 0x08;
 constexpr int ADDR_GEAR = 0x09;
 constexpr int ADDR_SETTLE = 0x0a;
+constexpr int ADDR_SKIP_LIMIT = 0x0b;
+constexpr int ADDR_MASK = 0x0c;
+constexpr int ADDR_PUMP = 0x10;
 
 constexpr int ENABLE = 1;
 constexpr int AUTO_RECAL = 2;
@@ -861,6 +867,57 @@ void pattern(Case& run, double ratio, int cycles) {
     run.keep(bench, 41e-6);
 }
 
+// band override skips the search
+void override_band(Case& run) {
+    double ratio = 24.0;
+    Bench bench(run.settings, run.loop, 1.0);
+    int band = static_cast<int>(run.settings.number("override_band"));
+    bench.run_until(200e-9);
+    bench.write(ADDR_BAND, 0x80 | band);
+    bench.program(ratio);
+    bench.write(ADDR_CONTROL, ENABLE | AUTO_RECAL);
+    bench.run_until(40e-6);
+    run.report.check("no_search", bench.race_count() == 0, std::to_string(bench.race_count()) + " races");
+    run.report.check("band_used", bench.band_at_pump == band,
+                     "band " + std::to_string(bench.band_at_pump) + " at pump enable, " + std::to_string(band) + " written");
+    double rise = bench.lock_rise();
+    run.report.check("lock_rises", rise < 25e-6, "lock at " + microseconds(rise));
+    int value = run.status(bench);
+    run.report.check("status_done", (value & (STATUS_DONE | STATUS_LOCK)) == (STATUS_DONE | STATUS_LOCK) &&
+                                        (value >> 4) == band,
+                     "status " + hexadecimal(value));
+}
+
+// register port
+void registers(Case& run) {
+    Bench bench(run.settings, run.loop, 1.0);
+    bench.run_until(200e-9);
+    int id = bench.read(ADDR_ID);
+    run.report.check("id", id == 0x4b, "ID " + hexadecimal(id));
+
+    std::vector<std::pair<int, int>> values = {{ADDR_CONTROL, 0x06}, {ADDR_NINT, 0x17}, {ADDR_F0, 0x5a},
+                                               {ADDR_F1, 0xa5}, {ADDR_F2, 0x3c}, {ADDR_BAND, 0x8b},
+                                               {ADDR_HOLD, 0x51}, {ADDR_GEAR, 0x22}, {ADDR_SETTLE, 0x33},
+                                               {ADDR_SKIP_LIMIT, 0x11}, {ADDR_MASK, 0x44}, {ADDR_PUMP + 3, 0x09}};
+    for (auto [addr, data] : values) bench.write(addr, data);
+    std::string wrong;
+    for (auto [addr, data] : values) {
+        int back = bench.read(addr);
+        if (back != data) wrong += " " + hexadecimal(addr) + " read " + hexadecimal(back) + " for " + hexadecimal(data);
+    }
+    run.report.check("read_back", wrong.empty(), wrong.empty() ? "every written value read back" : wrong);
+
+    int reset = bench.read(ADDR_PUMP + 8);
+    run.report.check("pump_default", reset == bench.pins().icp,
+                     "pump table entry 8 reads " + std::to_string(reset) + ", icp at band 8 is " + std::to_string(bench.pins().icp));
+    bench.write(ADDR_PUMP + 8, 15);
+    bench.run_until(bench.now() + 50e-9);
+    run.report.check("pump_table_drives_icp", bench.pins().icp == 15, "icp " + std::to_string(bench.pins().icp) + " after writing 15");
+
+    int unused = bench.read(0x3f);
+    run.report.check("unused_reads_zero", unused == 0, "address 0x3f reads " + hexadecimal(unused));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -884,6 +941,8 @@ int main(int argc, char** argv) {
         {"skip_above", [&](Case& run) { word_step(run, 24.0, 24.0 + settings.number("skip_above"), false, 65e-6); }},
         {"loss_recalibrate", [](Case& run) { loss_of_lock(run, true); }},
         {"loss_hold", [](Case& run) { loss_of_lock(run, false); }},
+        {"override", [](Case& run) { override_band(run); }},
+        {"registers", [](Case& run) { registers(run); }},
         {"pattern_2460", [&](Case& run) { pattern(run, 24.6, static_cast<int>(settings.number("pattern_cycles"))); }},
         {"pattern_near_integer",
          [&](Case& run) { pattern(run, 24.0 + 16.0 / 16777216.0, static_cast<int>(settings.number("pattern_cycles"))); }},
