@@ -175,9 +175,9 @@ Sequence
 
 Setting enable raises bias_en and waits 1 µs. vco_en then rises with hold on at vsearch and pump_en low. restart is released in this phase, so the divider runs freely and a word written before enable crosses to divclk. After the hold time, and once the word transfer is acknowledged, the band search runs. It ends with hold at vref for the hold time, with restart high.
 
-On one refclk edge, hold falls, pump_en and gear rise and restart is released. Gear lasts GEAR_LENGTH and ends on a refclk edge. Lock detection starts SETTLE_TIME later. The flag rises after two consecutive windows of 128 refclk cycles whose divider counts are exactly 128, so at the earliest 2.56 µs after the settling time.
+The divider's restart is released on a refclk edge while hold is still on and the pump is off. One cycle later hold falls and pump_en and gear rise, also on a refclk edge. Gear lasts GEAR_LENGTH and ends on a refclk edge. Lock detection starts SETTLE_TIME later. The flag rises after two consecutive windows of 128 refclk cycles whose divider counts are exactly 128, so at the earliest 2.56 µs after the settling time.
 
-Note that the detector holds UP from the first reference edge after restart until the first divider edge, which comes 31 VCO periods after the release. The pump therefore sources for about 13 ns at gear current as soon as it is enabled, and the first divider edges lag the reference by about 7 VCO periods (2.9 ns). The loop model sees both, because it runs this RTL.
+The pump waits that one cycle because the detector holds UP from the first reference edge seen while the divider is held until the first divider edge, which comes 31 VCO periods after the release. Enabled on the release edge itself, the pump would source for about 13 ns at gear current. Enabled one cycle later, it sees only the first divider edge's lag of about 7 VCO periods (2.9 ns) behind the reference, which is a true phase error that gear removes. The loop model sees this, because it runs this RTL.
 
 Band search
 -----------

@@ -53,7 +53,7 @@ module sequencer (
     localparam logic [1:0] PRESET_HIGH   = 2'd3;
 
     typedef enum logic [3:0] {
-        IDLE, BIAS, HOLD_SEARCH, PREP, RACE, EDGE_HOLD, VREF, GEAR, SETTLE, RUN, FAILED
+        IDLE, BIAS, HOLD_SEARCH, PREP, RACE, EDGE_HOLD, VREF, START, GEAR, SETTLE, RUN, FAILED
     } state_t;
 
     typedef struct packed {
@@ -79,7 +79,7 @@ module sequencer (
         pins_t value = '{default: 1'b0};
         value.bias_en = s != IDLE;
         value.vco_en = s != IDLE && s != BIAS;
-        value.hold = s inside {IDLE, BIAS, HOLD_SEARCH, PREP, RACE, EDGE_HOLD, VREF, FAILED};
+        value.hold = s inside {IDLE, BIAS, HOLD_SEARCH, PREP, RACE, EDGE_HOLD, VREF, START, FAILED};
         value.restart = s inside {IDLE, BIAS, PREP, EDGE_HOLD, VREF, FAILED};
         value.pump_en = s inside {GEAR, SETTLE, RUN};
         value.gear = s == GEAR;
@@ -106,7 +106,7 @@ module sequencer (
         research = 1'b0;
         if (transfer && !skipped && !(state inside {IDLE, BIAS}))
             research = 1'b1;
-        if (reference_lost && state inside {HOLD_SEARCH, PREP, RACE, EDGE_HOLD, VREF, GEAR, SETTLE})
+        if (reference_lost && state inside {HOLD_SEARCH, PREP, RACE, EDGE_HOLD, VREF, START, GEAR, SETTLE})
             research = 1'b1;
         if (state == RUN && (lost || reference_lost) && auto_recal)
             research = 1'b1;
@@ -157,7 +157,12 @@ module sequencer (
                 end
                 EDGE_HOLD: if (expired)
                     next = RACE;
-                VREF: if (expired) begin
+                // The detector has latched UP from the reference edges seen while the
+                // divider was held, so the pump waits one cycle for the first divider
+                // edge to reset it.
+                VREF: if (expired)
+                    next = START;
+                START: begin
                     next = GEAR;
                     load = 1'b1;
                     duration = cycles({gear_length, 4'd0});

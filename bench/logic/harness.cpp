@@ -625,21 +625,22 @@ struct Case {
                                                : bench.hold_errors.front());
     }
 
-    // the pump, hold and restart move on one reference edge
+    // restart falls one reference cycle ahead of the pump, which starts as hold lets go
     void check_release(Bench& bench) {
-        bool same = false;
+        bool ordered = false;
         std::string detail = "pump never enabled";
         if (!bench.pump_starts.empty()) {
             double pump = bench.pump_starts.front();
             bool restart = std::any_of(bench.restart_releases.begin(), bench.restart_releases.end(),
-                                       [&](double t) { return std::fabs(t - pump) < 1e-12; });
+                                       [&](double t) { return std::fabs(t + TREF - pump) < 1e-12; });
             bool hold = std::any_of(bench.hold_releases.begin(), bench.hold_releases.end(),
                                     [&](double t) { return std::fabs(t - pump) < 1e-12; });
-            same = restart && hold;
-            detail = format("pump enabled at %.3f us", pump * 1e6) + (restart ? ", restart released" : ", restart not released") +
+            ordered = restart && hold;
+            detail = format("pump enabled at %.3f us", pump * 1e6) +
+                     (restart ? ", restart released one cycle before" : ", restart not released one cycle before") +
                      (hold ? " and hold released on the same edge" : ", hold not released on the same edge");
         }
-        report.check("release_on_one_edge", same, detail);
+        report.check("release_in_order", ordered, detail);
     }
 
     void check_band(Bench& bench, double ratio) {
