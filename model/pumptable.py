@@ -141,6 +141,8 @@ def main(argv):
     TABLE.write_text(text(chosen, f"the blocks benches ({how})"))
     print(" ".join(str(code) for code in chosen))
     print(f"least bandwidth margin {margin:.3f} at band {band} of {name}")
+    if margin < 1:
+        sys.exit("pump table: no table keeps every band of every corner inside the bandwidth window")
 
 
 if __name__ == "__main__":
