@@ -22,7 +22,6 @@ The bench prints `fractional_spur_dbc` (the worst over the set), `fractional_spu
 | 24.3 plus one LSB, 23.7 | 101 Hz and 18 Hz (m = 10) | both |
 | 24.123456 | 1.24 MHz (m = 8) | cycle by cycle |
 
-
 ## Results on synthetic curves
 
 These figures come from the model alone, run here on synthetic curves in the architecture's nominal loop (Icp 40 µA, Kvco 50 MHz/V, the architecture's filter), with the step spread over 1 ps unless stated. The design review's figures come from its own phase-domain model over 10 to 200 kHz from an integer.
@@ -37,7 +36,7 @@ These figures come from the model alone, run here on synthetic curves in the arc
 | UP and DN slopes 2% apart | -55.1 | -55.8 | -68.8 | -55 near an integer, -70 at 0.5 plus one LSB |
 | straight line | none seen, limit -88 | none seen | none seen | -102 |
 
-The near-integer spur scales with the step, 20 dB a decade, and hardly depends on the beat between 1 and 200 kHz, because the loop follows the balancing lateness inside its bandwidth. The review's figures for ±0.55 fC and ±0.25 fC came from the pump's curves at 290 ps and 410 ps of overlap, which are bent elsewhere as well, so they do not follow the step alone. The straight line's -102 dBc lies below what the record can see, because the modulator's own shaped noise puts -98 dBc into a lobe at 400 kHz. The model bounds it at -88 dBc.
+The near-integer spur scales with the step, 20 dB a decade, and hardly depends on the beat between 1 and 200 kHz, because the loop follows the balancing lateness inside its bandwidth. The review's figures for ±0.55 fC and ±0.25 fC came from the pump's simulated curves at 290 ps and 410 ps of overlap, which the step alone does not describe, so they need not scale as the step does. The straight line's -102 dBc lies below what the record can see, because the modulator's own shaped noise puts -98 dBc into a lobe at 400 kHz. The model bounds it at -88 dBc.
 
 In each corner's own loops (band, pump code and Kvco of every fraction's lock point, from the runs of `signoff sim signoff/kemfracsyn.toml blocks` at tt, ss and ff), a synthetic curve of the code 5 pump's slope (31.5 µA) with a step gives the figures below. The scaling to another code moves step and slope alike, so a step is worth 1.5 fC / 31.5 µA (48 ps) at every corner, against 38 ps at 40 µA in the nominal loop, and the spur stands about 2 dB higher.
 
@@ -50,4 +49,4 @@ A curve straight within ±0.1 fC (the architecture's target) therefore meets the
 
 ## Cost
 
-The sweep of the twelve fractions takes 18 to 25 s of CPU on one core, measured here while the machine was shared, of which 9 s is the cycle-by-cycle run of the eight resolved fractions side by side.
+The sweep of the twelve fractions takes 18 to 28 s of CPU a corner on one core, measured here while the machine was shared. About 9 s of it is the cycle-by-cycle run of all twelve fractions side by side, and the rest is the quasi-static loop of the five fractions with slow beats. The bandwidth and peaking figures add 0.7 s.
