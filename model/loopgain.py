@@ -10,6 +10,9 @@ from model import linear
 BANDS = 16
 CODES = 16
 FREF = 100e6
+
+# the ideal reference current that the pump bench feeds the pump
+PUMP_BENCH_REFERENCE_UA = 10.0
 OUTPUT = (2.34e9, 2.46e9)
 BANDWIDTH = (0.28e6, 0.56e6)
 
@@ -49,16 +52,23 @@ def filter_values(figures):
 
 
 def pump_currents(figures):
-    """The pump bench's current at each of the 16 codes, gear off (A)."""
+    """The pump's current at each of the 16 codes, gear off, as the bias feeds it in the loop (A).
+
+    The pump bench feeds the pump from an ideal 10 uA reference, while in the
+    loop its reference comes from the bias, whose current follows res_high_po
+    so that Icp·R1 holds over the corners. The mirrors are linear in their
+    reference, so each code's current is scaled by the bias bench's ibias_cp."""
     currents = []
     for code in range(CODES):
         name = f"cp_current_code{code}_ua"
         if name not in figures:
             raise LoopGainError(f"the pump bench gave no current for code {code}")
         currents.append(figures[name] * 1e-6)
-    currents = np.array(currents)
+    if "bias_ibias_cp_ua" not in figures:
+        raise LoopGainError("the bias bench gave no pump reference current (bias_ibias_cp_ua)")
+    currents = np.array(currents) * figures["bias_ibias_cp_ua"] / PUMP_BENCH_REFERENCE_UA
     if not (np.all(np.isfinite(currents)) and np.all(currents > 0)):
-        raise LoopGainError("the pump bench gave a current that is not a positive number")
+        raise LoopGainError("the pump or bias bench gave a current that is not a positive number")
     return currents
 
 

@@ -17,7 +17,7 @@ def linear_table(top=2.6e9, gain=GAIN):
 
 def bench_figures(scale=1.0, **changes):
     figures = {f"cp_current_code{code}_ua": scale * 20 * 4 ** (code / 15) for code in range(16)}
-    figures |= {"lf_r1_kohm": 19.5, "lf_r3_kohm": 35.0}
+    figures |= {"lf_r1_kohm": 19.5, "lf_r3_kohm": 35.0, "bias_ibias_cp_ua": 10.0}
     figures |= changes
     return figures
 
@@ -50,6 +50,20 @@ def test_missing_or_bad_pump_current_fails():
         loopgain.pump_currents(figures)
     with pytest.raises(loopgain.LoopGainError):
         loopgain.pump_currents(bench_figures(cp_current_code3_ua=float("nan")))
+
+
+def test_pump_current_follows_the_bias_reference():
+    nominal = loopgain.pump_currents(bench_figures())
+    assert nominal[5] == pytest.approx(20e-6 * 4 ** (5 / 15))
+    assert loopgain.pump_currents(bench_figures(bias_ibias_cp_ua=11.0)) == pytest.approx(1.1 * nominal)
+    assert loopgain.pump_currents(bench_figures(bias_ibias_cp_ua=5.0)) == pytest.approx(0.5 * nominal)
+
+
+def test_missing_bias_reference_fails():
+    figures = bench_figures()
+    del figures["bias_ibias_cp_ua"]
+    with pytest.raises(loopgain.LoopGainError, match="bias"):
+        loopgain.pump_currents(figures)
 
 
 def test_interior_band_locks_from_its_neighbour_at_vsearch_to_vsearch():

@@ -19,7 +19,7 @@ def sloped_table(top=2.6e9, scale=1.0):
 
 def corner(name="tt", scale=1.0, **changes):
     figures = {f"cp_current_code{code}_ua": 20 * 4 ** (code / 15) for code in range(16)}
-    figures |= {"lf_r1_kohm": 19.5, "lf_r3_kohm": 35.0} | changes
+    figures |= {"lf_r1_kohm": 19.5, "lf_r3_kohm": 35.0, "bias_ibias_cp_ua": 10.0} | changes
     return pumptable.Corner(sloped_table(scale=scale), figures, VDD, name)
 
 
