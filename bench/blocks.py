@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from bench import bias, cml2cmos, cp, lf, outbuf, pfd, run, vco
+from model import noise
 
 BENCHES = (vco, cml2cmos, outbuf, pfd, cp, lf, bias)
 
@@ -41,6 +42,7 @@ def measure(folder, benches=BENCHES):
     ripple = figures["cp_ripple_uv"] * 1e-6
     gain = figures["kvco_max_mhz_per_v"] * 1e6
     figures["reference_spur_dbc"] = float(cp.reference_spur_dbc(ripple, gain))
+    figures |= noise.measure(folder, figures)
     return figures
 
 
