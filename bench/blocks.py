@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from bench import bias, cml2cmos, cp, lf, outbuf, pfd, run, vco
-from model import loopgain, pumptable, spice, spur
+from model import loopgain, noise, pumptable, spice, spur
 
 BENCHES = (vco, cml2cmos, outbuf, pfd, cp, lf, bias)
 
@@ -70,6 +70,8 @@ def measure(folder, benches=BENCHES):
         figures |= found
         print(f"fractional spur: {found['fractional_spur_dbc']:.1f} dBc at N.f = {tone.fraction.ratio:.8f}, "
               f"{tone.offset / 1e3:.3f} kHz offset ({'seen' if tone.seen else 'none seen, detection limit'})")
+
+    figures |= noise.measure(folder, figures)
     return figures
 
 
