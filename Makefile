@@ -4,16 +4,20 @@ CORNER ?= tt
 
 COSIM := build/cosim/mash_cosim.so
 MODEL := build/model/vco.osdi build/model/divider.so
+LOCK := build/cosim/logic_cosim.so build/model/vcoband.osdi
 
 .PHONY: all test loop loop-whole model signoff lint clean
 
-all: $(COSIM) $(MODEL)
+all: $(COSIM) $(MODEL) $(LOCK)
 
 $(COSIM): rtl/mash.sv rtl/mash_cosim.sv model/cosim.py
 	$(PYTHON) -m model.cosim
 
 $(MODEL) &: model/vco.va model/divider.sv model/behavioural.py $(COSIM)
 	$(PYTHON) -m model.behavioural --build
+
+$(LOCK) &: $(wildcard rtl/*.sv) rtl/pump_table.svh model/vcoband.va model/cosim.py $(MODEL)
+	$(PYTHON) -m model.locktime --build
 
 # unit tests of the measurement code and the logic
 test: all lint

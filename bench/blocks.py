@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from bench import bias, cml2cmos, cp, divider, lf, outbuf, pfd, run, vco
+from model import locktime
 
 BENCHES = (vco, cml2cmos, outbuf, divider, pfd, cp, lf, bias)
 
@@ -38,7 +39,7 @@ def measure(folder, benches=BENCHES):
     ripple = figures["cp_ripple_uv"] * 1e-6
     gain = figures["kvco_max_mhz_per_v"] * 1e6
     figures["reference_spur_dbc"] = float(cp.reference_spur_dbc(ripple, gain))
-    return figures
+    return figures | locktime.measure(folder, figures)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""The modulator of rtl/mash.sv inside an ngspice deck, through d_cosim and Verilator."""
+"""The modulator and the logic of rtl/ inside an ngspice deck, through d_cosim and Verilator."""
 
 import subprocess
 import sys
@@ -15,55 +15,91 @@ RESET_MODULUS = 16 + mash.RESET_P
 # clock to p of a sky130_fd_sc_hd flop at tt with its load
 LAUNCH_DELAY = 0.4e-9
 
+LOGIC_TOP = "logic_cosim"
+LOGIC_SOURCES = tuple(ROOT / "rtl" / name for name in (
+    "logic_cosim.sv", "kemfracsyn_logic.sv", "registers.sv", "sequencer.sv", "band_search.sv",
+    "lock_detect.sv", "word_capture.sv", "synchronizer.sv", "reset_sync.sv", "mash.sv", "pump_table.svh"))
+LOGIC_OBJECT = BUILD / "logic_cosim.so"
+
+# outputs of the logic wrapper, the first one its highest bit
+LOGIC_OUTPUTS = (["status7", "status6", "status5", "status4", "status3", "status2", "status1", "status0",
+                  "lock", "p3", "p2", "p1", "p0", "icp3", "icp2", "icp1", "icp0",
+                  "band3", "band2", "band1", "band0", "restart", "gear", "preset1", "preset0",
+                  "hold", "pumpen", "vcoen", "biasen"])
+
 
 def build_command():
-    """ngspice's vlnggen command, run in build/cosim/."""
+    """ngspice's vlnggen command for the modulator, run in build/cosim/."""
     return ["ngspice", "vlnggen", "--", "-sv", "--top-module", "mash_cosim",
             "mash_cosim.v", str(SOURCES[1])]
 
 
-def stale():
-    return not OBJECT.is_file() or any(OBJECT.stat().st_mtime < path.stat().st_mtime for path in SOURCES)
+def logic_command(folder=ROOT / "rtl", name=LOGIC_TOP):
+    """ngspice's vlnggen command for the logic wrapper in folder, run in build/cosim/ as name.v."""
+    sources = [str(Path(folder) / path.name) for path in LOGIC_SOURCES[1:] if path.suffix == ".sv"]
+    return ["ngspice", "vlnggen", "--", "-sv", f"-I{folder}", "--top-module", LOGIC_TOP,
+            f"{name}.v"] + sources
 
 
-def build():
-    """Compile the co-simulation library into build/cosim/ unless it is newer than its sources."""
-    if not stale():
-        return OBJECT
+def stale(target=None, sources=None):
+    """Whether a library (the modulator's unless given) is missing or older than a source."""
+    target = OBJECT if target is None else target
+    sources = SOURCES if sources is None else sources
+    return not target.is_file() or any(target.stat().st_mtime < path.stat().st_mtime for path in sources)
+
+
+def _compile(name, target, wrapper, command):
+    """Run vlnggen on a wrapper in build/cosim/ and relink its library to export Cosim_setup alone."""
     BUILD.mkdir(parents=True, exist_ok=True)
 
     # vlnggen names its library after the first source ending in .v
-    link = BUILD / "mash_cosim.v"
+    link = BUILD / f"{target.stem}.v"
     link.unlink(missing_ok=True)
-    link.symlink_to(SOURCES[0])
-    OBJECT.unlink(missing_ok=True)
-    done = subprocess.run(build_command(), cwd=BUILD, capture_output=True, text=True)
-    (BUILD / "vlnggen.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not OBJECT.is_file():
-        raise RuntimeError(f"vlnggen failed on the modulator, see {BUILD / 'vlnggen.log'}")
+    link.symlink_to(wrapper)
+    target.unlink(missing_ok=True)
+    done = subprocess.run(command, cwd=BUILD, capture_output=True, text=True)
+    log = BUILD / f"{target.stem}.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.is_file():
+        raise RuntimeError(f"vlnggen failed on the {name}, see {log}")
 
     # Every vlnggen library defines the same Vlng symbols. Relink so that only
     # Cosim_setup is exported, or another Verilator model in the deck binds to
     # this library's code and one of the two runs the wrong design.
     exports = BUILD / "exports.map"
     exports.write_text("{ global: Cosim_setup; local: *; };\n")
-    objects = BUILD / "mash_cosim_obj_dir"
+    objects = BUILD / f"{target.stem}_obj_dir"
     done = subprocess.run(["g++", "-shared", f"-Wl,--version-script={exports}"] +
                           [str(objects / name) for name in
                            ("verilator_shim.o", "verilated.o", "verilated_threads.o", "Vlng__ALL.a")] +
-                          ["-pthread", "-o", str(OBJECT)], capture_output=True, text=True)
+                          ["-pthread", "-o", str(target)], capture_output=True, text=True)
     if done.returncode != 0:
-        OBJECT.unlink(missing_ok=True)
-        raise RuntimeError(f"relinking the modulator failed:\n{done.stdout}{done.stderr}")
+        target.unlink(missing_ok=True)
+        raise RuntimeError(f"relinking the {name} failed:\n{done.stdout}{done.stderr}")
+    return target
+
+
+def build():
+    """Compile the modulator's library into build/cosim/ unless it is newer than its sources."""
+    if stale():
+        _compile("modulator", OBJECT, SOURCES[0], build_command())
     return OBJECT
 
 
-def check_object():
-    """Raise FileNotFoundError unless the library is built and newer than its sources.
+def build_logic():
+    """Compile the logic wrapper's library into build/cosim/ unless it is newer than its sources."""
+    if stale(LOGIC_OBJECT, LOGIC_SOURCES):
+        _compile("logic", LOGIC_OBJECT, LOGIC_SOURCES[0], logic_command())
+    return LOGIC_OBJECT
+
+
+def check_object(target=None, sources=None):
+    """Raise FileNotFoundError unless a library (the modulator's unless given) is built and newer than its sources.
 
     A stale library would run an old design without any warning."""
-    if stale():
-        raise FileNotFoundError(f"{OBJECT} is missing or older than its sources: "
+    target = OBJECT if target is None else target
+    if stale(target, sources):
+        raise FileNotFoundError(f"{target} is missing or older than its sources: "
                                 f"run 'python3 -m model.cosim' in {ROOT}")
 
 
@@ -127,5 +163,6 @@ def expected_moduli(nint, frac, edges):
 if __name__ == "__main__":
     try:
         print(build())
+        print(build_logic())
     except RuntimeError as failure:
         sys.exit(str(failure))
