@@ -41,8 +41,8 @@ module lock_detect (
     end
 
     // capture on the falling reference edge
-    // In lock the gray count moves within about 3 ns after the rising edge,
-    // so the falling edge never meets a change. A change met out of lock
+    // In lock the gray count moves within about 2 ns of the rising edge, so
+    // the falling edge never meets a change. A change met out of lock
     // costs one count, and the half cycle to the next rising edge lets the
     // capture flop settle.
     always_ff @(negedge refclk or negedge ref_rst_n) begin
@@ -81,13 +81,17 @@ module lock_detect (
             agreed <= 1'b0;
             locked <= 1'b0;
             lost <= locked && reference_lost;
+        end else if (!based) begin
+            base <= count;
+            based <= 1'b1;
+            window <= '0;
+            lost <= 1'b0;
         end else begin
             window <= window + 7'd1;
             lost <= 1'b0;
             if (boundary) begin
                 base <= count;
-                based <= 1'b1;
-                if (based && !masked) begin
+                if (!masked) begin
                     agreed <= agree;
                     locked <= agree && (agreed || locked);
                     lost <= locked && !agree;
