@@ -1,8 +1,8 @@
 """Lock time from enable, band search included, with the logic in the behavioural loop.
 
 The loop is model/lockloop.cir: the detector, pump, filter with its hold and
-gear switches, bias start-up, the banded oscillator and the divider, all set
-from the block benches of the same corner, around the sequencer."""
+gear switches, presets, banded oscillator and divider, all set from the block
+benches of the same corner, around the logic's RTL."""
 
 import argparse
 import math
@@ -46,11 +46,12 @@ SETTLED_MARGIN = 2e-6
 # run
 RESET_RELEASE = 40e-9
 RUN_LENGTH = 22e-6
+STEP_LENGTH = 10e-6
 STEPS = 2
 PARALLEL = 2
 
-# largest departure of a band's cubic from its table points
-FIT_TOLERANCE = 2e-4
+# largest departure of a band's cubic from its table points, a third of the race's resolution
+FIT_TOLERANCE = 5e-4
 
 
 class LockError(RuntimeError):
@@ -94,6 +95,7 @@ class Corner:
 
     vdd: float
     curves: np.ndarray
+    span: tuple
     vlow: float
     vhigh: float
     currents: tuple
@@ -122,8 +124,8 @@ class Corner:
 
     def oscillator(self, steps=STEPS):
         """The oscillator's model line with every band's curve."""
-        fields = [f"vdd={self.vdd:.6g}", f"vcentre={self.vdd / 2:.6g}", f"vlow={self.vlow:.6g}",
-                  f"vhigh={self.vhigh:.6g}", f"steps={steps}"]
+        fields = [f"vdd={self.vdd:.6g}", f"vcentre={self.vdd / 2:.6g}", f"vlow={self.span[0]:.6g}",
+                  f"vhigh={self.span[1]:.6g}", f"steps={steps}"]
         for band, coefficients in enumerate(self.curves):
             fields += [f"band{band}_c{power}={value:.10g}" for power, value in enumerate(coefficients)]
         # ngspice 45 drops the first parameter of an OSDI model written as
@@ -163,6 +165,8 @@ def corner(figures, table, vdd):
     vref = _figure(figures, "bias_vref_v")
     return Corner(
         vdd=vdd, curves=band_curves(table, vdd), vlow=low, vhigh=high, currents=currents,
+        span=(max(float(np.min(table[band][0])) for band in range(BANDS)),
+              min(float(np.max(table[band][0])) for band in range(BANDS))),
         gear_ratio=math.sqrt(ratio_low * ratio_high), mismatch=mismatch, gear_mismatch=gear_mismatch,
         r1=_figure(figures, "lf_r1_kohm") * 1e3, r3=_figure(figures, "lf_r3_kohm") * 1e3,
         cvctrl=_figure(figures, "vctrl_cap_ff") * 1e-15, vref=vref,
@@ -225,12 +229,14 @@ def deck(corner, logic, tstop, steps=STEPS):
 RESET_NAMES = {"gear": "RESET_GEAR", "settle": "RESET_SETTLE", "skip_limit": "RESET_SKIP", "mask": "RESET_MASK"}
 
 
-def logic_variant(skip=False, **resets):
+def logic_variant(skip=False, recal=True, **resets):
     """A logic library whose registers reset to other values, built from a copy of rtl/.
 
-    resets maps gear, settle, skip_limit and mask to register values. With
-    skip the wrapper sets the control register's skip bit as well."""
-    name = "logic_" + "_".join([f"{key}{value}" for key, value in sorted(resets.items())] + (["skip"] if skip else []))
+    resets maps gear, settle, skip_limit and mask to register values. skip
+    and recal set the control register's skip and auto-recalibration bits
+    that the wrapper writes with enable."""
+    control = 1 | (recal << 1) | (skip << 2)
+    name = "logic_" + "_".join([f"{key}{value}" for key, value in sorted(resets.items())] + [f"control{control}"])
     folder = cosim.BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     for source in cosim.LOGIC_SOURCES:
@@ -240,8 +246,8 @@ def logic_variant(skip=False, **resets):
                 text, count = re.subn(rf"({RESET_NAMES[key]}\s*=\s*8'd)\d+", rf"\g<1>{int(value)}", text)
                 if count != 1 or not 0 <= int(value) < 256:
                     raise LockError(f"cannot set {RESET_NAMES[key]} to {value}")
-        if source.name == "logic_cosim.sv" and skip:
-            text, count = re.subn(r"(CONTROL = 8'h)03", r"\g<1>07", text)
+        if source.name == "logic_cosim.sv":
+            text, count = re.subn(r"(CONTROL = 8'h)03", rf"\g<1>{control:02x}", text)
             if count != 1:
                 raise LockError("the wrapper's control word is not 8'h03")
         copy = folder / source.name
@@ -423,25 +429,22 @@ def lock_time(div, counts, first_ref, ratio, start, fref=FREF, window=FREQUENCY_
 
 @dataclass(frozen=True)
 class Run:
-    """A run from reset to its first target, and to a second one written at step, when given."""
+    """A run from reset to its first target, and on to each later target at its time."""
 
     label: str
     target: float
     tstop: float
-    step: float = None
-    second: float = None
+    changes: tuple = ()
 
     def words(self):
-        words = [(0.0, *word(self.target))]
-        if self.step is not None:
-            words.append((self.step, *word(self.second)))
-        return words
+        return [(0.0, *word(self.target))] + [(when, *word(target)) for when, target in self.changes]
 
     def segments(self):
-        """(start, stop, target) of each locking: from reset, and from the new word."""
-        if self.step is None:
-            return [(0.0, self.tstop, self.target)]
-        return [(0.0, self.step, self.target), (self.step, self.tstop, self.second)]
+        """(start, stop, target) of each locking: from reset, then from each new word."""
+        starts = [0.0] + [when for when, _ in self.changes]
+        stops = starts[1:] + [self.tstop]
+        targets = [self.target] + [target for _, target in self.changes]
+        return list(zip(starts, stops, targets))
 
 
 def simulate(folder, corner, run, library=None, steps=STEPS):
@@ -468,10 +471,11 @@ def segment(vectors, vdd, start, stop, target):
     inside = (time > start) & (time < stop)
     failed = int(np.any(vectors["status2"][inside] > vdd / 2))
     lost = int(np.any(vectors["status1"][inside] > vdd / 2))
-    pump = rising(time, vectors["pumpen"], vdd, start)
+    # the last enable before stop, which precedes start after a skipped transfer
+    pump = rising(time, vectors["pumpen"], vdd)
     pump = pump[pump < stop]
     if pump.size == 0:
-        raise LockError(f"the pump is not enabled between {start * 1e6:.2f} and {stop * 1e6:.2f} us")
+        raise LockError(f"the pump is not enabled before {stop * 1e6:.2f} us")
     enabled = float(pump[-1])
 
     ref = rising(time, vectors["ref"], vdd)
@@ -480,11 +484,14 @@ def segment(vectors, vdd, start, stop, target):
     edges, counts, first = divider_cycles(div, oscillator, ref, enabled, stop)
     ratio = mash.ratio(*word(target))
     try:
+        if edges[-1] - enabled < FREQUENCY_WINDOW + FINAL_WINDOW + SETTLED_MARGIN:
+            raise Unsettled("the pump was enabled too late in the record to settle")
         found, final, _ = lock_time(edges, counts, first, ratio, start)
         unsettled = 0
     except Unsettled:
         found, final, unsettled = float(edges[-1] - start), math.nan, 1
 
+    spread = excursion(div, ref, start, stop)
     flags = rising(time, vectors["lock"], vdd, enabled)
     flags = flags[flags < stop]
     gear = falling(time, vectors["gear"], vdd, enabled)
@@ -492,7 +499,18 @@ def segment(vectors, vdd, start, stop, target):
     return {"lock_time": found, "unsettled": unsettled, "final_error": final, "lost": lost, "failed": failed,
             "flag": float(flags[0]) - start if flags.size else math.nan,
             "pump": enabled - start, "gear_end": float(gear[0]) - start if gear.size else math.nan,
-            "target": ratio * FREF}
+            "target": ratio * FREF, "excursion": spread}
+
+
+def excursion(div_edges, ref_edges, start, stop):
+    """Largest distance of a divider edge from its nearest reference edge between start and stop (s)."""
+    div = np.asarray(div_edges, dtype=float)
+    div = div[(div > start) & (div <= stop)]
+    ref = np.asarray(ref_edges, dtype=float)
+    if div.size == 0 or ref.size < 2:
+        raise LockError(f"no divider or reference edges between {start * 1e6:.2f} and {stop * 1e6:.2f} us")
+    after = np.clip(np.searchsorted(ref, div), 1, ref.size - 1)
+    return float(np.max(np.minimum(np.abs(div - ref[after - 1]), np.abs(ref[after] - div))))
 
 
 def worst(results):
@@ -503,8 +521,13 @@ def worst(results):
 
 
 def flags_early(results):
-    """Runs whose lock flag rose before the output was within tolerance, or never rose."""
-    return sum(1 for result in results if not result["flag"] >= result["lock_time"])
+    """Runs whose lock flag rose before the output was within tolerance for good."""
+    return sum(1 for result in results if result["flag"] < result["lock_time"])
+
+
+def flags_missing(results):
+    """Runs whose lock flag never rose."""
+    return sum(1 for result in results if math.isnan(result["flag"]))
 
 
 def lock_runs(table, vdd, length=RUN_LENGTH, relock=RUN_LENGTH):
@@ -513,7 +536,7 @@ def lock_runs(table, vdd, length=RUN_LENGTH, relock=RUN_LENGTH):
     runs = []
     for index, (label, target) in enumerate(chosen):
         if index == 0:
-            runs.append(Run(label, target, length + relock, step=length, second=TARGETS[-1]))
+            runs.append(Run(label, target, length + relock, ((length, TARGETS[-1]),)))
         else:
             runs.append(Run(label, target, length))
     return runs
@@ -557,6 +580,7 @@ def measure(folder, figures):
         "lock_time_us": slowest["lock_time"] * 1e6,
         "lock_time_target_ghz": slowest["target"] / 1e9,
         "lock_flag_early": flags_early(everything),
+        "lock_flag_missing": flags_missing(everything),
         "lock_unsettled": sum(result["unsettled"] for result in everything),
         "lock_lost_runs": sum(result["lost"] for result in everything),
         "lock_cal_failed_runs": sum(result["failed"] for result in everything),
@@ -564,7 +588,8 @@ def measure(folder, figures):
         "lock_preset_band": int(runs[3].label[4:-1]),
         "lock_cpu_s": cpu,
     } | {f"lock_time_{name}_us": result["lock_time"] * 1e6 for name, result in cold.items()} \
-      | {f"lock_flag_{name}_us": result["flag"] * 1e6 for name, result in cold.items()}
+      | {f"lock_flag_{name}_us": result["flag"] * 1e6 for name, result in cold.items()
+         if math.isfinite(result["flag"])}
 
 
 def from_folder(folder):
@@ -588,6 +613,9 @@ def main(argv=None):
     parser.add_argument("--length", type=float, default=RUN_LENGTH)
     parser.add_argument("--gear", type=int, help="gear length register, in 16 reference cycles")
     parser.add_argument("--settle", type=int, help="settling time register, in 16 reference cycles")
+    parser.add_argument("--no-recal", action="store_true", help="leave auto-recalibration off")
+    parser.add_argument("--step", type=float, help="in lock, step the word by this share (%%) with skip set, and back")
+    parser.add_argument("--skip-limit", type=int, help="skip limit register, in 2^-8 of the ratio")
     parser.add_argument("--mismatch", type=float, help="pump mismatch in both modes (%%), in place of the bench's")
     parser.add_argument("--out", help="folder for the runs")
     parser.add_argument("--parallel", type=int, default=PARALLEL, help="simulations at a time")
@@ -607,11 +635,18 @@ def main(argv=None):
         loop = replace(loop, mismatch=arguments.mismatch / 100, gear_mismatch=-arguments.mismatch / 100)
     runs = [Run(label, target, arguments.length) for label, target in targets(table, vdd)
             if not arguments.only or label == arguments.only]
+    if arguments.step is not None:
+        stepped = [(arguments.length, run.target * (1 + arguments.step / 100)) for run in runs]
+        runs = [Run(run.label, run.target, arguments.length + 2 * STEP_LENGTH,
+                    (stepped_word, (arguments.length + STEP_LENGTH, run.target)))
+                for run, stepped_word in zip(runs, stepped)]
     folder = Path(arguments.out or ROOT / "build" / "model" / "locktime")
-    resets = {key: value for key, value in (("gear", arguments.gear), ("settle", arguments.settle))
-              if value is not None}
+    resets = {key: value for key, value in (("gear", arguments.gear), ("settle", arguments.settle),
+                                            ("skip_limit", arguments.skip_limit)) if value is not None}
+    skip = arguments.step is not None
     try:
-        library = logic_variant(**resets) if resets else None
+        library = (logic_variant(skip=skip, recal=not arguments.no_recal, **resets)
+                   if resets or arguments.no_recal or skip else None)
         results, cpu = run_all(folder, loop, runs, library, arguments.steps, arguments.parallel)
     except (LockError, spice.SpiceError, waves.WaveError, OSError) as failure:
         print(f"lock runs failed: {failure}", file=sys.stderr)
@@ -621,7 +656,8 @@ def main(argv=None):
             print(f"{run.label:>8} {run.target / 1e9:.5f} GHz  lock {result['lock_time'] * 1e6:7.3f} us"
                   f"{' unsettled' if result['unsettled'] else ''}{' lost' if result['lost'] else ''}"
                   f"{' failed' if result['failed'] else ''}  flag {result['flag'] * 1e6:7.3f} us"
-                  f"  pump {result['pump'] * 1e6:6.3f} us  gear end {result['gear_end'] * 1e6:6.3f} us")
+                  f"  pump {result['pump'] * 1e6:6.3f} us  gear end {result['gear_end'] * 1e6:6.3f} us"
+                  f"  excursion {result['excursion'] * 1e9:6.3f} ns")
     print(f"cpu {cpu:.1f} s")
     return 0
 

@@ -162,6 +162,20 @@ def test_divider_cycles_fail_without_cover_or_partner():
         locktime.divider_cycles(div, vco_edges, np.arange(4) * 10e-9, 25e-9, 1.0)
 
 
+# divider excursion
+
+def test_excursion_finds_the_farthest_edge_either_side():
+    ref = np.arange(100) * 10e-9
+    div = ref[10:90] + 0.3e-9
+    div[40] = ref[50] - 2.5e-9
+    assert locktime.excursion(div, ref, 0.0, 1.0) == pytest.approx(2.5e-9)
+    div[40] = ref[50] + 4.0e-9
+    assert locktime.excursion(div, ref, 0.0, 1.0) == pytest.approx(4.0e-9)
+    assert locktime.excursion(div, ref, ref[51], 1.0) == pytest.approx(0.3e-9)
+    with pytest.raises(locktime.LockError):
+        locktime.excursion(div, ref, 2.0, 3.0)
+
+
 # worst run and early flags
 
 def test_worst_picks_the_longest_in_either_order():
@@ -175,8 +189,9 @@ def test_worst_picks_the_longest_in_either_order():
 def test_early_flags_are_counted():
     results = [{"lock_time": 10e-6, "flag": 12e-6}, {"lock_time": 10e-6, "flag": 9e-6},
                {"lock_time": 10e-6, "flag": math.nan}, {"lock_time": 10e-6, "flag": 10e-6}]
-    assert locktime.flags_early(results) == 2
-    assert locktime.flags_early(results[::-1]) == 2
+    assert locktime.flags_early(results) == 1
+    assert locktime.flags_early(results[::-1]) == 1
+    assert locktime.flags_missing(results) == 1
 
 
 # words and targets
@@ -297,6 +312,7 @@ def test_runs_of_a_corner_relock_across_the_range():
     first = runs[0]
     assert first.segments() == [(0.0, locktime.RUN_LENGTH, 2.34e9),
                                 (locktime.RUN_LENGTH, 2 * locktime.RUN_LENGTH, 2.46e9)]
+    assert runs[1].segments() == [(0.0, locktime.RUN_LENGTH, 2.40e9)]
     assert first.words()[1] == (locktime.RUN_LENGTH, *locktime.word(2.46e9))
 
 
