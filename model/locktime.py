@@ -526,7 +526,10 @@ def flags_early(results):
 
 
 def flags_missing(results):
-    """Runs whose lock flag never rose."""
+    """Runs whose lock flag did not rise within the record.
+
+    Such a flag rises after every lock time that the record resolves, so it is
+    not counted as early."""
     return sum(1 for result in results if math.isnan(result["flag"]))
 
 
@@ -561,7 +564,13 @@ NAMES = ("low", "middle", "high", "below_preset", "above_preset")
 
 
 def measure(folder, figures):
-    """Lock figures of the corner from the blocks run in folder and its printed figures."""
+    """Lock figures of the corner from the blocks run in folder and its printed figures.
+
+    lock_time_us is the longest of the five cold starts, and relock_time_us
+    the time from the word of 2.46 GHz, written in lock at 2.34 GHz, to lock.
+    lock_flag_early counts the six lockings whose flag rose before the output
+    was within tolerance for good, and lock_unsettled those whose output had
+    not settled by the end of its record, which then stand at their span."""
     folder = Path(folder)
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -574,7 +583,7 @@ def measure(folder, figures):
 
     cold = {name: segments[0] for name, segments in zip(NAMES, results)}
     relock = results[0][1]
-    label, slowest = worst(cold)
+    _, slowest = worst(cold)
     everything = list(cold.values()) + [relock]
     return {
         "lock_time_us": slowest["lock_time"] * 1e6,
@@ -617,6 +626,7 @@ def main(argv=None):
     parser.add_argument("--step", type=float, help="in lock, step the word by this share (%%) with skip set, and back")
     parser.add_argument("--skip-limit", type=int, help="skip limit register, in 2^-8 of the ratio")
     parser.add_argument("--mismatch", type=float, help="pump mismatch in both modes (%%), in place of the bench's")
+    parser.add_argument("--gear-mismatch", type=float, help="pump mismatch in gear (%%), in place of the bench's")
     parser.add_argument("--out", help="folder for the runs")
     parser.add_argument("--parallel", type=int, default=PARALLEL, help="simulations at a time")
     arguments = parser.parse_args(argv)
@@ -633,6 +643,8 @@ def main(argv=None):
     loop = corner(printed, table, vdd)
     if arguments.mismatch is not None:
         loop = replace(loop, mismatch=arguments.mismatch / 100, gear_mismatch=-arguments.mismatch / 100)
+    if arguments.gear_mismatch is not None:
+        loop = replace(loop, gear_mismatch=-arguments.gear_mismatch / 100)
     runs = [Run(label, target, arguments.length) for label, target in targets(table, vdd)
             if not arguments.only or label == arguments.only]
     if arguments.step is not None:

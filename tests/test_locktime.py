@@ -360,3 +360,70 @@ write vcoband.raw
     # crossing, within the guard at the clock's slope
     above = clk[np.searchsorted(time, edges[1:])]
     assert np.all(above >= supply / 2) and np.max(above) < supply / 2 + 2e-4
+
+
+# a whole segment from waveforms
+
+def waveforms(error, flag, cycles=2200, enable=0.2e-6, pump=1.0e-6):
+    """Vectors of a run whose corrected error after the pump's enable follows error(t)."""
+    nint, frac = locktime.word(2.40e9)
+    ratio = mash.ratio(nint, frac)
+    div, counts, first = record(error, ratio=ratio, cycles=cycles, start_ref=pump + 5e-9, nint=nint, frac=frac)
+    period = 1 / (ratio * FREF)
+    vco = np.concatenate([div[k] - 10e-12 + np.arange(int(counts[k])) * (div[k + 1] - div[k]) / counts[k]
+                          for k in range(cycles - 1)] + [div[-1] - 10e-12 + period * np.arange(3)])
+    ref = first + np.arange(-5, cycles + 5) / FREF
+    stop = div[-1] + 2e-9
+    edge = 1e-12
+
+    # every edge as a ramp of 1 ps, the oscillator's sampled at each crossing and mid-cycle
+    grid = np.unique(np.concatenate([[0.0, stop], ref, ref + edge, div, div + edge, vco, vco + period / 2,
+                                     [enable, enable + edge, pump, pump + edge, pump + 3e-6, pump + 3e-6 + edge,
+                                      flag, flag + edge]]))
+    grid = grid[grid <= stop]
+
+    def square(edges, high):
+        value = np.zeros_like(grid)
+        for start in edges:
+            value[(grid >= start + edge) & (grid < start + high)] = VDD
+        return value
+
+    def step(at):
+        return np.where(grid >= at + edge, VDD, 0.0)
+
+    clock = np.zeros_like(grid)
+    clock[np.isin(grid, vco)] = VDD
+    return {"time": grid, "ref": square(ref, 5e-9), "divseen": square(div, 2e-9), "vcoclk": clock,
+            "biasen": step(enable), "pumpen": step(pump), "gear": VDD - step(pump + 3e-6),
+            "lock": step(flag), "status1": np.zeros_like(grid), "status2": np.zeros_like(grid)}, ratio
+
+
+def test_segment_times_the_lock_from_bias_enable():
+    amplitude = 100e-12
+    vectors, ratio = waveforms(decay(amplitude), flag=20e-6)
+    result = locktime.segment(vectors, VDD, 0.0, vectors["time"][-1], 2.40e9)
+    expected = TAU * math.log(amplitude * (math.exp(WINDOW / TAU) - 1) / (WINDOW * 1e-6))
+    # the record starts 5 ns after the pump, which comes 0.8 us after bias_en
+    assert result["lock_time"] == pytest.approx(expected + 0.805e-6, abs=2e-8)
+    assert result["pump"] == pytest.approx(0.8e-6, abs=2e-12)
+    assert result["gear_end"] == pytest.approx(3.8e-6, abs=2e-12)
+    assert result["flag"] == pytest.approx(19.8e-6, abs=2e-12)
+    assert result["unsettled"] == 0 and result["lost"] == 0
+    assert locktime.flags_early([result]) == 0
+
+
+def test_segment_marks_an_early_flag_and_an_unsettled_tail():
+    vectors, _ = waveforms(decay(100e-12), flag=8e-6)
+    result = locktime.segment(vectors, VDD, 0.0, vectors["time"][-1], 2.40e9)
+    assert locktime.flags_early([result]) == 1
+    vectors, _ = waveforms(lambda t: -3e-6 * t, flag=8e-6)
+    result = locktime.segment(vectors, VDD, 0.0, vectors["time"][-1], 2.40e9)
+    assert result["unsettled"] == 1
+    assert result["lock_time"] == pytest.approx(vectors["time"][-1] - 0.2e-6, abs=5e-9)
+
+
+def test_segment_fails_without_a_pump_enable():
+    vectors, _ = waveforms(decay(100e-12), flag=20e-6)
+    vectors["pumpen"] = np.zeros_like(vectors["time"])
+    with pytest.raises(locktime.LockError):
+        locktime.segment(vectors, VDD, 0.0, vectors["time"][-1], 2.40e9)
