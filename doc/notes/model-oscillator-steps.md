@@ -5,3 +5,5 @@ The oscillator bounds each time step to end just past its next half-cycle crossi
 A largest transient step equal to the oscillator's own bound (a quarter cycle) also added runs of small steps, about 14 points a cycle with the oscillator alone. The transient's limit is therefore set apart from the oscillator's (250 ps, for the co-simulation's sake), and the oscillator alone takes two points a cycle at `steps=2`.
 
 Because no point lies between the crossings, a line drawn between samples of vcoclk places an edge a quarter cycle early. The lock measurement takes the first sample past each crossing instead.
+
+At 2 steps a cycle the lock run at 2.46 GHz and tt (provisional registers, block figures of an earlier tt run of bench blocks) settled 16.66 µs after enable, and at 4 steps a cycle 16.81 µs, for 25 and 46 s of CPU. Compared every 2 µs after gear's end, the corrected errors of the two runs agreed within 0.4 ps and their 1 µs frequency averages within 0.4 ppm. The 0.15 µs between the lock times is the time that the slow tail takes to cross 1 ppm with that difference, so the runs use 2 steps a cycle.
