@@ -6,4 +6,4 @@ A largest transient step equal to the oscillator's own bound (a quarter cycle) a
 
 Because no point lies between the crossings, a line drawn between samples of vcoclk places an edge a quarter cycle early. The lock measurement takes the first sample past each crossing instead.
 
-At 2 steps a cycle the lock run at 2.46 GHz and tt (provisional registers, block figures of an earlier tt run of bench blocks) settled 16.66 µs after enable, and at 4 steps a cycle 16.81 µs, for 25 and 46 s of CPU. Compared every 2 µs after gear's end, the corrected errors of the two runs agreed within 0.4 ps and their 1 µs frequency averages within 0.4 ppm. The 0.15 µs between the lock times is the time that the slow tail takes to cross 1 ppm with that difference, so the runs use 2 steps a cycle.
+At 2 steps a cycle the lock run at 2.46 GHz and tt (provisional registers, block figures of an earlier tt run of bench blocks) settled 16.66 µs after enable, and at 4 steps a cycle 16.81 µs, which took 45.7 s of CPU, about twice as long. Compared every 2 µs after gear's end, the corrected errors of the two runs agreed within 0.4 ps and their 1 µs frequency averages within 0.4 ppm. The 0.15 µs between the lock times is the time that the slow tail takes to cross 1 ppm with that difference, so the runs use 2 steps a cycle.
