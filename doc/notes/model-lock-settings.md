@@ -35,7 +35,7 @@ A run locked at 2.34 GHz with skip set and the skip limit at its largest stepped
 | 0.3% | 2.13 ns | 2.11 ns | 8.44 µs | 5.20 µs |
 | 0.5% | 3.23 ns | 3.17 ns | 7.31 µs | 7.38 µs |
 
-The count is captured on the falling refclk edge, 5 ns after the compared edges, and divclk follows the divider edge by about 0.6 ns. Keeping divclk at least 1 ns clear of the capture edge bounds the divider edge at 3.4 ns, which the 0.5% step meets. A limit of 29 (0.113 of the ratio, 0.48% at 23.4) is therefore set. The slip mask covers the time until the divider edge is back within 1 ns of the reference edge at that step, 7.38 µs, so 47 (7.52 µs) is set. Both step runs flagged a loss of lock after the step back, while the divider edge stayed more than 1 ns clear of the capture edge. The cause was not traced in these runs.
+The count is captured on the falling refclk edge, 5 ns after the compared edges, and divclk follows the divider edge by about 0.6 ns. Keeping divclk at least 1 ns clear of the capture edge bounds the divider edge at 3.4 ns, which the 0.5% step meets. A limit of 29 (0.113 of the ratio, 0.48% at 23.4) is therefore set. The slip mask covers the time until the divider edge is back within 1 ns of the reference edge at that step, 7.38 µs, so 47 (7.52 µs) is set. Both step runs flagged a loss of lock after the step back, while the divider edge stayed more than 1 ns clear of the capture edge. In the 0.5% run every window of 128 reference cycles held exactly 128 divider edges, and the run's divclk and refclk edges, put through the watchdog's toggle and synchronizer by hand, give eight divclk edges without a change of the toggle at 39.46 µs, 10 ns before the flag fell. In lock divclk sits within about 1 ns of the refclk edge that flips the toggle, so a divclk cycle often holds two toggles or none, and eight such cycles in a row trip the watchdog on a running reference.
 
 ## Result
 
