@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from bench import bias, cml2cmos, cp, lf, outbuf, pfd, run, vco
-from model import loopgain, noise, pumptable, spice, spur
+from model import locktime, loopgain, noise, pumptable, spice, spur
 
 BENCHES = (vco, cml2cmos, outbuf, pfd, cp, lf, bias)
 
@@ -72,7 +72,7 @@ def measure(folder, benches=BENCHES):
               f"{tone.offset / 1e3:.3f} kHz offset ({'seen' if tone.seen else 'none seen, detection limit'})")
 
     figures |= noise.measure(folder, figures)
-    return figures
+    return figures | locktime.measure(folder, figures)
 
 
 def supply():
