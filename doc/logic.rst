@@ -199,7 +199,7 @@ A binary counter of divclk edges is held in Gray code in a divclk flop. The refc
 
 Each window compares the captured count with the one 128 cycles earlier. A window that disagrees while lock is set clears the flag and sets loss_of_lock. With auto_recal set and calibration not failed, the search then runs again. Otherwise detection continues, and the flag rises again after two good windows.
 
-The watchdog runs on divclk. It sees a toggle flop of the refclk domain through a synchronizer, and after eight divclk cycles without a change it sets a flag that clears the lock pin at once. The refclk side sees the flag when the reference returns. It then sets loss_of_lock, clears the flag's cause by a handshake, and either restarts the search (during the sequence, or in lock with auto_recal) or restarts detection. In the bench the pin falls 91 ns after the last reference edge.
+The watchdog runs on divclk. It sees the upper bit of a two-bit refclk counter through a synchronizer, and after eight divclk cycles without a change it sets a flag that clears the lock pin at once. The bit changes on every second refclk edge, because in lock each divclk edge falls within about a nanosecond of a refclk edge. A bit that changed on every edge could then read as unchanged for many cycles in a row, for example when the modulator puts divclk just after one refclk edge and just before the next in turn, which the loop model showed tripping the watchdog in lock. A directed testbench (tests/cases/watchdog_tb.sv) places divclk 0.2 ns after and before the refclk edges in turn for 2000 cycles and then stops refclk: the watchdog holds through the first part and trips 100 ns after the reference stops. The refclk side sees the flag when the reference returns. It then sets loss_of_lock, clears the flag's cause by a handshake, and either restarts the search (during the sequence, or in lock with auto_recal) or restarts detection. In the bench the pin falls 91 ns after the last reference edge.
 
 Word transfer and skip
 ----------------------

@@ -24,7 +24,8 @@ module lock_detect (
     logic       based, agreed;
     logic       boundary, agree;
 
-    logic       toggle, toggle_seen, toggle_last;
+    logic [1:0] beat;
+    logic       toggle_seen, toggle_last;
     logic [2:0] quiet;
     logic       dropped;
     logic       dropped_seen, acknowledge, acknowledged;
@@ -101,14 +102,17 @@ module lock_detect (
     end
 
     // reference watchdog
+    // In lock divclk samples within a nanosecond of each refclk edge, so a bit
+    // that flipped on every edge could read as quiet for many cycles. beat[1]
+    // flips every second edge, and some divclk edge always lands clear of it.
     always_ff @(posedge refclk or negedge ref_rst_n) begin
         if (!ref_rst_n)
-            toggle <= 1'b0;
+            beat <= '0;
         else
-            toggle <= ~toggle;
+            beat <= beat + 2'd1;
     end
 
-    synchronizer toggle_sync (.clk(divclk), .rst_n(div_rst_n), .d(toggle), .q(toggle_seen));
+    synchronizer toggle_sync (.clk(divclk), .rst_n(div_rst_n), .d(beat[1]), .q(toggle_seen));
     synchronizer acknowledge_sync (.clk(divclk), .rst_n(div_rst_n), .d(acknowledge), .q(acknowledged));
 
     always_ff @(posedge divclk or negedge div_rst_n) begin

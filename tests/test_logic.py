@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -279,3 +280,32 @@ def test_first_only_runs_the_first_accumulator_alone(tmp_path, nint, frac):
     drift = np.cumsum(words[1:] + 16 - mash.ratio(nint, frac))
     assert np.ptp(drift[2:]) <= 1.0 + 1e-6
     assert not np.array_equal(words[1:], mash.sequence(nint, frac, cycles).p)
+
+
+# reference watchdog
+
+def watchdog_figures(tmp_path, lock_detect):
+    image = tmp_path / "watchdog.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "watchdog_tb",
+                    str(ROOT / "tests" / "cases" / "watchdog_tb.sv"), str(lock_detect),
+                    str(ROOT / "rtl" / "synchronizer.sv")], check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    found = dict(re.findall(r"^(straddle_drops|stop_delay_ns) = (-?\d+)$", done.stdout, re.M))
+    assert sorted(found) == ["stop_delay_ns", "straddle_drops"], done.stdout
+    return int(found["straddle_drops"]), int(found["stop_delay_ns"])
+
+
+def test_watchdog_holds_while_divclk_straddles_refclk_and_trips_when_it_stops(tmp_path):
+    drops, delay = watchdog_figures(tmp_path, ROOT / "rtl" / "lock_detect.sv")
+    assert drops == 0
+    assert 0 < delay <= 150
+
+
+def test_watchdog_bench_catches_a_bit_that_flips_on_every_reference_edge(tmp_path):
+    text = (ROOT / "rtl" / "lock_detect.sv").read_text()
+    text = text.replace("beat <= beat + 2'd1;", "beat <= {~beat[1], 1'b0};")
+    assert "~beat[1]" in text
+    copy = tmp_path / "lock_detect.sv"
+    copy.write_text(text)
+    drops, _ = watchdog_figures(tmp_path, copy)
+    assert drops > 0
