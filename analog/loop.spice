@@ -1,10 +1,9 @@
-.subckt loop ref_in p3 p2 p1 p0 restart en pumpen hold gear band3 band2 band1 band0 icp3 icp2 icp1 icp0
+.subckt loop ref_in p3 p2 p1 p0 restart en pumpen hold sel1 sel0 gear band3 band2 band1 band0 icp3 icp2 icp1 icp0
 + outp outn refclk divclk vdd vss
 
 * bias
-xbias en vref vsearch ibias_cp ibias_vco ibias_cml ibias_buf vdd vss bias
-cwvref vref vss 20f
-cwvsearch vsearch vss 20f
+xbias en sel1 sel0 vpre ibias_cp ibias_vco ibias_cml ibias_buf vdd vss bias
+cwvpre vpre vss 20f
 cwibcp ibias_cp vss 15f
 cwibvco ibias_vco vss 15f
 cwibcml ibias_cml vss 15f
@@ -18,7 +17,7 @@ cwdn dn vss 3f
 cwdnb dnb vss 3f
 xcp up upb dn dnb icp3 icp2 icp1 icp0 gear pumpen ibias_cp pump vdd vss cp
 cwpump pump vss 5f
-xlf pump vctrl hold gear vsearch vdd vss lf
+xlf pump vctrl hold gear vpre vdd vss lf
 cwvctrl vctrl vss 10f
 
 * oscillator and tank

@@ -22,9 +22,11 @@ OFF = 3.9e-6
 STARTS = ((1.1e-6, 2.9e-6), (4.0e-6, 5.9e-6), (35e-6, 36.9e-6))
 STARTUP_WAIT = 1e-6
 WINDOW = 100e-9
-LOADS = (("v(cs)", 6e-6, 7.95e-6), ("v(cs)", 8.002e-6, 9.85e-6), ("v(cr)", 10e-6, 11.95e-6))
 
-SETTLE_TOLERANCE = 1e-3
+# preset levels, each read at the end of its selection (sel1 sel0)
+LEVELS = {"vsearch": 5.9e-6, "vref": 7.4e-6, "edge_low": 9.4e-6, "edge_high": 11.4e-6}
+WINDOW_EDGE = 0.35
+
 STARTUP_CURRENT_TOLERANCE = 0.02
 STARTUP_VOLTAGE_TOLERANCE = 5e-3
 
@@ -57,26 +59,6 @@ def mean_before(time, wave, when, width=WINDOW):
     return float(np.sum(np.diff(points) * (values[1:] + values[:-1])) / 2 / width)
 
 
-def settle_time(time, wave, start, end, tolerance=SETTLE_TOLERANCE):
-    """Time from start until the wave last leaves a band of +-tolerance about its value at end."""
-    inside = (time >= start) & (time <= end)
-    if np.count_nonzero(inside) < 10:
-        raise BenchError(f"too few samples between {start:g} and {end:g} s")
-    window, values = time[inside], wave[inside]
-    final = values[-1]
-    tail = values[window >= end - 0.1 * (end - start)]
-    if np.ptp(tail) > tolerance / 4:
-        raise BenchError(f"still moving {np.ptp(tail) * 1e3:.2f} mV at {end:g} s")
-    outside = np.flatnonzero(np.abs(values - final) > tolerance)
-    if outside.size == 0 or outside[0] != 0:
-        raise BenchError(f"no step at {start:g} s to settle from")
-    last = outside[-1]
-    before, after = values[last] - final, values[last + 1] - final
-    edge = np.copysign(tolerance, before)
-    share = (before - edge) / (before - after)
-    return window[last] + share * (window[last + 1] - window[last]) - start
-
-
 def startup_failures(time, currents, voltages, starts=STARTS, wait=STARTUP_WAIT, nominal=NOMINAL):
     """Count of start-ups that, one wait after their edge, are off, short of or away from their settled point."""
     failures = 0
@@ -100,16 +82,18 @@ def figures(raw):
     if time.size < 2 or np.any(np.diff(time) < 0):
         raise BenchError("time is garbled")
     currents = {name: vector(raw, probe) for name, probe in OUTPUTS.items()}
-    voltages = {name: vector(raw, f"v({name})") for name in ("vref", "vsearch")}
+    preset = vector(raw, "v(vpre)")
     supply = vector(raw, "v(vdd)")
 
     result = {f"bias_ibias_{name}_ua": mean_before(time, wave, STATIC) * 1e6 for name, wave in currents.items()}
-    vref = mean_before(time, voltages["vref"], STATIC)
-    result["bias_vref_v"] = vref
-    result["bias_vsearch_offset_v"] = mean_before(time, voltages["vsearch"], STATIC) - vref
-
-    settles = [settle_time(time, vector(raw, node), start, end) for node, start, end in LOADS]
-    result["bias_settle_ns"] = max(settles) * 1e9
+    levels = {name: mean_before(time, preset, when) for name, when in LEVELS.items()}
+    vdd = mean_before(time, supply, STATIC)
+    result["bias_vref_v"] = levels["vref"]
+    result["bias_vsearch_offset_v"] = levels["vsearch"] - levels["vref"]
+    result["bias_edge_low_v"] = levels["edge_low"]
+    result["bias_edge_high_v"] = levels["edge_high"]
+    result["bias_edge_low_inside_mv"] = 1e3 * (levels["edge_low"] - WINDOW_EDGE)
+    result["bias_edge_high_inside_mv"] = 1e3 * (vdd - WINDOW_EDGE - levels["edge_high"])
 
     r1 = mean_before(time, vector(raw, "v(r1a)"), STATIC) / R1_TEST_CURRENT
     result["bias_icp_r1_v"] = PUMP_RATIO * mean_before(time, currents["cp"], STATIC) * r1
@@ -118,7 +102,7 @@ def figures(raw):
     drawn = -mean_before(time, vector(raw, "i(vsup)"), QUIET)
     result["bias_power_mw"] = mean_before(time, supply, QUIET) * (drawn - delivered) * 1e3
 
-    result["bias_startup_failures"] = startup_failures(time, currents, voltages)
+    result["bias_startup_failures"] = startup_failures(time, currents, {"vpre": preset})
     result["bias_off_na"] = max(abs(mean_before(time, wave, OFF)) for wave in currents.values()) * 1e9
     return result
 

@@ -51,7 +51,7 @@ cwp1 p1 0 30f
 cwp0 p0 0 30f
 
 * the loop, its output into the converter's clock load
-xloop ref_in p3 p2 p1 p0 restart en pumpen hold gear band3 band2 band1 band0 icp3 icp2 icp1 icp0
+xloop ref_in p3 p2 p1 p0 restart en pumpen hold 0 vdd gear band3 band2 band1 band0 icp3 icp2 icp1 icp0
 + outp outn refclk divclk vdd 0 loop
 cloadp outp 0 250f
 cloadn outn 0 250f

@@ -32,13 +32,13 @@ vicp1 icp1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vicp0 icp0 0 {vdd*(code-2*floor(code/2))}
 
 * bias, detector, pump and filter on transistors, wired as in the loop top
-xbias en vref vsearch ibias_cp ibias_vco ibias_cml ibias_buf vdd 0 bias
+xbias en 0 vdd vpre ibias_cp ibias_vco ibias_cml ibias_buf vdd 0 bias
 cwibcp ibias_cp 0 15f
 xpfd ref_in div up upb dn dnb refclk vdd 0 pfd
 crefclk refclk 0 20f
 xcp up upb dn dnb icp3 icp2 icp1 icp0 gear pumpen ibias_cp pump vdd 0 cp
 cwpump pump 0 5f
-xlf pump vctrl hold gear vsearch vdd 0 lf
+xlf pump vctrl hold gear vpre vdd 0 lf
 cwvctrl vctrl 0 10f
 
 * oscillator fitted at the lock point

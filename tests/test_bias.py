@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 import pytest
 
@@ -10,13 +8,15 @@ US = 1e-6
 STEP = 1 * NS
 
 
-def approach(time, start, before, after, tau):
-    """Exponential move from before to after that begins at start."""
-    late = np.clip(time - start, 0, None)
-    return np.where(time < start, before, after + (before - after) * np.exp(-late / tau))
+def preset_wave(time, levels):
+    """vpre at each selection of the deck: vsearch, then vref, the low edge, the high edge and vsearch."""
+    wave = np.full_like(time, levels[0])
+    for start, level in ((6 * US, levels[1]), (7.5 * US, levels[2]), (9.5 * US, levels[3]), (11.5 * US, levels[0])):
+        wave = np.where(time >= start, level, wave)
+    return wave
 
 
-def synthetic_raw(taus=(20 * NS, 20 * NS, 20 * NS), dead_start=None, own=210e-6):
+def synthetic_raw(dead_start=None, own=210e-6, levels=(1.16, 0.9, 0.37, 1.43)):
     time = np.arange(0, 37 * US + STEP / 2, STEP)
     on = np.ones_like(time)
     on[time < 1.1 * US] = 0
@@ -33,12 +33,7 @@ def synthetic_raw(taus=(20 * NS, 20 * NS, 20 * NS), dead_start=None, own=210e-6)
     raw = {"time": time, "v(vdd)": np.full_like(time, 1.8)}
     for name, probe in bias.OUTPUTS.items():
         raw[probe] = bias.NOMINAL[name] * shape
-    raw["v(vref)"] = 0.9 * shape
-    raw["v(vsearch)"] = 1.16 * shape
-    search_from_zero = approach(time, 6 * US, 0.0, 1.16, taus[0])
-    ref_from_search = approach(time, 8.002 * US, 0.0, 0.9 - 1.16, taus[1])
-    raw["v(cs)"] = search_from_zero + ref_from_search
-    raw["v(cr)"] = approach(time, 10 * US, 0.0, 0.9, taus[2])
+    raw["v(vpre)"] = preset_wave(time, levels) * shape
     raw["v(r1a)"] = np.full_like(time, 0.195)
     delivered = sum(raw[probe] for probe in bias.OUTPUTS.values())
     raw["i(vsup)"] = -(delivered + own * on)
@@ -51,39 +46,6 @@ def test_window_mean_cancels_trapezoidal_ringing():
     assert bias.mean_before(time, wave, 150 * NS) == pytest.approx(5e-6, rel=1e-3)
 
 
-def test_settle_time_of_an_exponential():
-    time = np.arange(0, 2000) * STEP
-    wave = approach(time, 100 * NS, 0.0, 0.9, 20 * NS)
-    expected = 20 * NS * math.log(0.9 / 1e-3)
-    assert bias.settle_time(time, wave, 100 * NS, 1900 * NS) == pytest.approx(expected, rel=0.01)
-
-
-def test_settle_time_from_above():
-    time = np.arange(0, 2000) * STEP
-    wave = approach(time, 100 * NS, 1.16, 0.9, 30 * NS)
-    expected = 30 * NS * math.log(0.26 / 1e-3)
-    assert bias.settle_time(time, wave, 100 * NS, 1900 * NS) == pytest.approx(expected, rel=0.01)
-
-
-def test_settle_time_takes_the_last_excursion():
-    time = np.arange(0, 2000) * STEP
-    wave = approach(time, 100 * NS, 0.0, 0.9, 10 * NS)
-    bump = (time >= 400 * NS) & (time < 410 * NS)
-    wave = np.where(bump, 0.905, wave)
-    assert bias.settle_time(time, wave, 100 * NS, 1900 * NS) == pytest.approx(310 * NS, abs=1.5 * NS)
-
-
-@pytest.mark.parametrize("wave, why", [
-    (lambda time: approach(time, 100 * NS, 0.0, 0.9, 20 * NS) + 1e4 * time, "moving"),
-    (lambda time: np.full_like(time, 0.9), "no step"),
-    (lambda time: np.where(time < 100 * NS, 0.0, 0.9 + 0.01 * (-1.0) ** np.arange(time.size)), "moving"),
-])
-def test_settle_time_refuses_what_did_not_settle(wave, why):
-    time = np.arange(0, 2000) * STEP
-    with pytest.raises(bias.BenchError, match=why):
-        bias.settle_time(time, wave(time), 100 * NS, 1900 * NS)
-
-
 def test_figures_of_a_known_run():
     result = bias.figures(synthetic_raw())
     assert result["bias_ibias_cp_ua"] == pytest.approx(10, rel=1e-3)
@@ -92,11 +54,33 @@ def test_figures_of_a_known_run():
     assert result["bias_ibias_buf_ua"] == pytest.approx(50, rel=1e-3)
     assert result["bias_vref_v"] == pytest.approx(0.9, rel=1e-3)
     assert result["bias_vsearch_offset_v"] == pytest.approx(0.26, rel=1e-3)
+    assert result["bias_edge_low_v"] == pytest.approx(0.37, rel=1e-3)
+    assert result["bias_edge_high_v"] == pytest.approx(1.43, rel=1e-3)
+    assert result["bias_edge_low_inside_mv"] == pytest.approx(20, abs=0.1)
+    assert result["bias_edge_high_inside_mv"] == pytest.approx(20, abs=0.1)
     assert result["bias_icp_r1_v"] == pytest.approx(0.78, rel=1e-3)
     assert result["bias_power_mw"] == pytest.approx(1.8 * 210e-6 * 1e3, rel=1e-3)
-    assert result["bias_settle_ns"] == pytest.approx(20 * math.log(1.16 / 1e-3), rel=0.01)
     assert result["bias_startup_failures"] == 0
     assert result["bias_off_na"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("levels, low, high", [
+    ((1.16, 0.9, 0.355, 1.43), 5, 20),
+    ((1.16, 0.9, 0.37, 1.447), 20, 3),
+    ((1.16, 0.9, 0.34, 1.46), -10, -10),
+])
+def test_each_edge_is_read_against_its_own_rail(levels, low, high):
+    result = bias.figures(synthetic_raw(levels=levels))
+    assert result["bias_edge_low_inside_mv"] == pytest.approx(low, abs=0.1)
+    assert result["bias_edge_high_inside_mv"] == pytest.approx(high, abs=0.1)
+
+
+def test_swapped_selections_read_swapped_levels():
+    result = bias.figures(synthetic_raw(levels=(0.9, 1.16, 1.43, 0.37)))
+    assert result["bias_vref_v"] == pytest.approx(1.16, rel=1e-3)
+    assert result["bias_vsearch_offset_v"] == pytest.approx(-0.26, rel=1e-3)
+    assert result["bias_edge_low_inside_mv"] == pytest.approx(1080, abs=0.1)
+    assert result["bias_edge_high_inside_mv"] == pytest.approx(1080, abs=0.1)
 
 
 def test_power_is_read_after_the_slow_ramp():
@@ -105,15 +89,6 @@ def test_power_is_read_after_the_slow_ramp():
     unsettled = (time >= 4.0 * US) & (time < 12 * US)
     raw["i(vsup)"] = np.where(unsettled, raw["i(vsup)"] - 90e-6, raw["i(vsup)"])
     assert bias.figures(raw)["bias_power_mw"] == pytest.approx(1.8 * 210e-6 * 1e3, rel=1e-3)
-
-
-@pytest.mark.parametrize("taus, slowest", [
-    ((20 * NS, 40 * NS, 60 * NS), 60 * math.log(0.9 / 1e-3)),
-    ((60 * NS, 40 * NS, 20 * NS), 60 * math.log(1.16 / 1e-3)),
-    ((20 * NS, 60 * NS, 40 * NS), 60 * math.log(0.26 / 1e-3)),
-])
-def test_settle_figure_is_the_slowest_case(taus, slowest):
-    assert bias.figures(synthetic_raw(taus))["bias_settle_ns"] == pytest.approx(slowest, rel=0.01)
 
 
 @pytest.mark.parametrize("dead", [0, 1, 2])
@@ -132,9 +107,9 @@ def test_a_late_start_is_counted():
 
 
 @pytest.mark.parametrize("damage", [
-    lambda raw: raw.pop("v(cr)"),
+    lambda raw: raw.pop("v(vpre)"),
     lambda raw: raw.pop("i(vmcp)"),
-    lambda raw: raw.__setitem__("v(vref)", raw["v(vref)"][:-5]),
+    lambda raw: raw.__setitem__("v(vpre)", raw["v(vpre)"][:-5]),
     lambda raw: raw["i(vsup)"].__setitem__(100, np.nan),
     lambda raw: raw.__setitem__("time", raw["time"][::-1].copy()),
     lambda raw: raw.update({name: wave[:20000].copy() for name, wave in raw.items()}),
