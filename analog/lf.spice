@@ -23,6 +23,8 @@ xhcn c1top hold vpre vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=
 xhcp c1top holdb vpre vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 xhvn vctrl hold vpre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ c3 and the pull of r3: small, so that its release charge stays a few mV
 xhvp vctrl holdb vpre vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhin in hold vpre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pump node too, or c2 trails through r1 and r3 for 400 ns
+xhip in holdb vpre vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
 cwin in vss 10f

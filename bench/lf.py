@@ -1,4 +1,4 @@
-"""Filter bench: resistor values, gear switch, hold settling and the step when hold lets go."""
+"""Filter bench: resistor and capacitor values, gear switch, hold settling from the bias and the step when hold lets go."""
 
 import re
 import sys
@@ -10,35 +10,66 @@ from bench import run
 from model import spice
 
 DECK = Path(__file__).with_name("lf.cir")
-WINDOW_EDGE = 0.35
 TOLERANCE = 1e-3
-RISE_AT, FALL_AT, RELEASE_AT, END = 20e-9, 1520e-9, 3500e-9, 3600e-9
+STILL = TOLERANCE / 4
+
+# the deck's sequence: the selection that each step makes, from hold's rise at 1.1 us to release
+STEPS = (
+    ("power-up to vsearch", 1100e-9),
+    ("vsearch to vref", 2100e-9),
+    ("vref to vsearch", 3100e-9),
+    ("vsearch to the low edge", 4100e-9),
+    ("low edge to vref", 5100e-9),
+    ("vref to vsearch", 6100e-9),
+    ("vsearch to the high edge", 7100e-9),
+    ("high edge to vref", 8100e-9),
+)
+RELEASE_AT, END = 9100e-9, 9200e-9
+NODES = ("v(vctrl)", "v(xlf.c1top)")
+
 DC_LINE = re.compile(r"^lfdc\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+CAP_LINE = re.compile(r"^lfcap\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
 class FilterError(ValueError):
     pass
 
 
-def settle_time(time, value, target, tolerance, start, stop):
-    """Time from start until value last leaves target +- tolerance before stop.
+def settle_time(time, value, start, stop, tolerance=TOLERANCE):
+    """Time from start until value last leaves its final value +- tolerance before stop.
 
-    A waveform still outside the band at stop has not settled, which is an error."""
+    The final value is the one at stop. A wave that still moves by a quarter of the tolerance over
+    the last tenth of the window has not settled, and neither has one that never left the band."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.ndim != 1 or not np.all(np.isfinite(value)):
         raise FilterError("time and value must be equal lists of numbers")
     inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise FilterError("no samples between start and stop")
-    segment_time, segment = time[inside], value[inside]
-    outside = np.abs(segment - target) > tolerance
-    if outside[-1]:
-        raise FilterError(f"still {abs(segment[-1] - target) * 1e3:.3g} mV from the target at the end")
-    if not outside.any():
-        return 0.0
-    last = np.flatnonzero(outside)[-1]
-    return float(segment_time[last + 1] - start)
+    if np.count_nonzero(inside) < 10:
+        raise FilterError(f"too few samples between {start:g} and {stop:g} s")
+    window, segment = time[inside], value[inside]
+    final = segment[-1]
+    tail = segment[window >= stop - 0.1 * (stop - start)]
+    if np.ptp(tail) > STILL:
+        raise FilterError(f"still moving {np.ptp(tail) * 1e3:.2f} mV at {stop:g} s")
+    outside = np.flatnonzero(np.abs(segment - final) > tolerance)
+    if outside.size == 0:
+        raise FilterError(f"no step at {start:g} s to settle from")
+    last = outside[-1]
+    before, after = segment[last] - final, segment[last + 1] - final
+    edge = np.copysign(tolerance, before)
+    share = (before - edge) / (before - after)
+    return float(window[last] + share * (window[last + 1] - window[last]) - start)
+
+
+def settle_times(time, waves, steps=STEPS, stop=RELEASE_AT):
+    """Settling of every node after every step, as {(step, node): seconds}."""
+    starts = [start for _, start in steps] + [stop]
+    times = {}
+    for (name, start), end in zip(steps, starts[1:]):
+        for node, wave in waves.items():
+            times[(name, node)] = settle_time(time, wave, start, end)
+    return times
 
 
 def peak_step(time, value, release, stop):
@@ -60,33 +91,50 @@ def parallel_part(shunted, whole):
     return 1 / (1 / shunted - 1 / whole)
 
 
-def measure(folder):
-    folder = Path(folder)
-    printed = spice.run(spice.compose(DECK.read_text()), folder, "lf")
+def values(printed):
+    """Resistors, gear switch and capacitors from the deck's dc and ac lines."""
     points = DC_LINE.findall(printed)
     if len(points) != 3:
         raise FilterError(f"{len(points)} dc points printed, 3 expected")
-    r1 = [float(point[1]) for point in points]
-    r1b = [float(point[2]) for point in points]
-    r3 = [float(point[3]) for point in points]
-    gear = [parallel_part(float(point[4]), float(point[2])) for point in points]
-
-    wave = spice.read_raw(folder / "lf.raw")
-    time = wave["time"]
-    vdd = float(np.median(wave["v(vdd)"]))
-    low, high = WINDOW_EDGE, vdd - WINDOW_EDGE
-    settle = []
-    for node in ("v(vctrl)", "v(xlf.c1top)"):
-        settle.append(settle_time(time, wave[node], high, TOLERANCE, RISE_AT, FALL_AT))
-        settle.append(settle_time(time, wave[node], low, TOLERANCE, FALL_AT, RELEASE_AT - 500e-9))
+    capacitors = CAP_LINE.findall(printed)
+    if len(capacitors) != 1:
+        raise FilterError(f"{len(capacitors)} capacitor lines printed, 1 expected")
+    try:
+        points = [[float(field) for field in point[1:]] for point in points]
+        c1, c2, c3, r3_ac = (float(field) for field in capacitors[0])
+    except ValueError:
+        raise FilterError("a dc or capacitor line is garbled") from None
+    r1, r1b, r3, shorted = (np.array(column) for column in zip(*points))
+    if not all(value > 0 for value in (c1, c2, c3)):
+        raise FilterError("a capacitor reads zero or negative")
     return {
         "lf_r1_kohm": float(np.mean(r1)) / 1e3,
         "lf_r1_gear_part_kohm": float(np.mean(r1b)) / 1e3,
         "lf_r3_kohm": float(np.mean(r3)) / 1e3,
-        "lf_gear_ohm": max(gear),
-        "lf_hold_settle_ns": max(settle) * 1e9,
-        "lf_release_step_mv": peak_step(time, wave["v(vctrl)"], RELEASE_AT, END) * 1e3,
+        "lf_gear_ohm": max(parallel_part(part, whole) for part, whole in zip(shorted, r1b)),
+        "lf_c1_pf": c1 * 1e12,
+        "lf_c2_pf": c2 * 1e12,
+        "lf_c3_pf": c3 * 1e12,
     }
+
+
+def measure(folder):
+    folder = Path(folder)
+    printed = spice.run(spice.compose(DECK.read_text()), folder, "lf")
+    result = values(printed)
+
+    wave = spice.read_raw(folder / "lf.raw")
+    missing = [node for node in NODES + ("time",) if node not in wave]
+    if missing:
+        raise FilterError(f"the record holds no {missing[0]}")
+    times = settle_times(wave["time"], {node: wave[node] for node in NODES})
+    for name, _ in STEPS:
+        slowest = max(times[(name, node)] for node in NODES)
+        key = "lf_settle_" + name.replace("-", "_").replace(" ", "_").replace("the_", "") + "_ns"
+        result[key] = max(result.get(key, 0.0), slowest * 1e9)
+    result["lf_hold_settle_ns"] = max(times.values()) * 1e9
+    result["lf_release_step_mv"] = peak_step(wave["time"], wave["v(vctrl)"], RELEASE_AT, END) * 1e3
+    return result
 
 
 if __name__ == "__main__":
