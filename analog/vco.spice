@@ -21,27 +21,33 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * to the tank gives one sharp step and a gain that peaks mid-window.
 xvarlowp vctrl varlowp vctrl vctrl sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 0.5 um: short for q, long against the fixed overlap
 xcclowp tankp varlowp sky130_fd_pr__cap_mim_m3_1 w=22.90 l=22.90 $ 1.06 pf, five times the varactor's oxide
-xrblowp varlowp vlow vss sky130_fd_pr__res_high_po_0p35 l=19 $ 20k, each adds under 0.5% to the tank's loss
+xrblowp varlowp vlow vss sky130_fd_pr__res_high_po_0p35 l=9.02 $ 10k, about 1% of the tank's loss each, so the gates settle in 13 ns after enable
 xvarlown vctrl varlown vctrl vctrl sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xcclown tankn varlown sky130_fd_pr__cap_mim_m3_1 w=22.90 l=22.90
-xrblown varlown vlow vss sky130_fd_pr__res_high_po_0p35 l=19
+xrblown varlown vlow vss sky130_fd_pr__res_high_po_0p35 l=9.02
 xvarmidp vctrl varmidp vctrl vctrl sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xccmidp tankp varmidp sky130_fd_pr__cap_mim_m3_1 w=22.90 l=22.90
-xrbmidp varmidp vmid vss sky130_fd_pr__res_high_po_0p35 l=19
+xrbmidp varmidp vmid vss sky130_fd_pr__res_high_po_0p35 l=9.02
 xvarmidn vctrl varmidn vctrl vctrl sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xccmidn tankn varmidn sky130_fd_pr__cap_mim_m3_1 w=22.90 l=22.90
-xrbmidn varmidn vmid vss sky130_fd_pr__res_high_po_0p35 l=19
+xrbmidn varmidn vmid vss sky130_fd_pr__res_high_po_0p35 l=9.02
 xvartopp vctrl vartopp vctrl vctrl sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ wider, it sits in accumulation for most of the window
 xcctopp tankp vartopp sky130_fd_pr__cap_mim_m3_1 w=28.08 l=28.08
-xrbtopp vartopp vdd vss sky130_fd_pr__res_high_po_0p35 l=19
+xrbtopp vartopp vdd vss sky130_fd_pr__res_high_po_0p35 l=9.02
 xvartopn vctrl vartopn vctrl vctrl sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xcctopn tankn vartopn sky130_fd_pr__cap_mim_m3_1 w=28.08 l=28.08
-xrbtopn vartopn vdd vss sky130_fd_pr__res_high_po_0p35 l=19
+xrbtopn vartopn vdd vss sky130_fd_pr__res_high_po_0p35 l=9.02
+
+* control node
+* the varactors draw a current at even harmonics of the tank from vctrl. on the filter's 1.5 pf
+* alone it made 30 mv of ripple, which moved the frequency by 400 ppm, and this capacitor holds it to
+* a few mv.
+xcv vctrl vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=3 mult=3 $ 6 pf, with r3 in the filter scaled to keep its pole
 
 * group bias
-xrtop vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=11.3 $ 40k in all, 45 ua
-xrmid vmid vlow vss sky130_fd_pr__res_high_po_0p35 l=10.2
-xrbot vlow vss vss sky130_fd_pr__res_high_po_0p35 l=15.8
+xrtop vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=2.10 $ 10k in all, 180 ua, to recover quickly from the tank's step at enable
+xrmid vmid vlow vss sky130_fd_pr__res_high_po_0p35 l=1.825
+xrbot vlow vss vss sky130_fd_pr__res_high_po_0p35 l=3.22
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pf
 xclow vlow vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 

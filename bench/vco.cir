@@ -1,7 +1,11 @@
 * oscillator bench: vco and coil with the converter, the output buffer and the loads of the loop
-.param level=0 tstop=100n tmax=7p
+.param level=0 tstop=100n tmax=7p ideal=0 reference1=2 reference2=4 tideal=100n
 .param levels=6
 .csparam levels={levels}
+.csparam reference1={reference1}
+.csparam reference2={reference2}
+.csparam tideal={tideal}
+.param vlevel={0.34 + level / (levels - 1) * (vdd - 0.68)}
 
 * supplies, one per block for its power
 vddvco vddvco 0 {vdd}
@@ -14,16 +18,29 @@ ibvco 0 ibias_vco 100u
 ibcml 0 ibias_cml 50u
 ibbuf 0 ibias_buf 50u
 
-* control voltage, stepped across the matched window from one run to the next
+* control voltage through the filter, stepped from one run to the next across the matched window and
+* 10 mV beyond it, since the filter lets vctrl settle a few mV from the level
 * (the band bits are pwl sources that bench/vco.py writes for each run)
-vctrl vctrl 0 dc {0.35 + level / (levels - 1) * (vdd - 0.7)} ac 1
+* 1 Mohm stands for the pump's output resistance and holds the pump node at the level, so vctrl
+* sees r3, c3 and the rest of the filter as in the loop with hold and gear off
+vlevel level 0 dc {vlevel} ac 1
+rpump level pump 1meg
+rpre level vpre 200
+vhold hold 0 0
+vgear gear 0 0
+xlf pump vctrl hold gear vpre vddvco 0 lf
+cwvctrl vctrl 0 10f
+
+* the reference run drives vctrl from the level with no source impedance
+rdirect level vctrl {ideal ? 1m : 1t}
 
 * A symmetric tank holds its balance point in a noiseless simulation, so a short
 * current pulse into one side starts it.
 ikick 0 tankp pulse(0 200u 1n 0.1n 0.1n 0.3n 1)
 
-* oscillator and tank
-xvco vctrl band3 band2 band1 band0 en ibias_vco tankp tankn vddvco 0 vco
+* oscillator and tank, its current on vctrl sensed for the varactors' capacitance
+vsense vctrl vctrl_vco 0
+xvco vctrl_vco band3 band2 band1 band0 en ibias_vco tankp tankn vddvco 0 vco
 xcoil tankp tankn 0 coil
 cwtankp tankp 0 4f
 cwtankn tankn 0 4f
@@ -45,21 +62,37 @@ cwadcn outn 0 20f
 .tran 10p {tstop} 0 {tmax}
 
 .control
-save v(tankp) v(tankn) v(vctrl) v(vddvco) i(vddvco) i(vddcml) i(vddbuf)
+* reset drops the save list, so it is given again after each one
 let last = levels - 1
 let index = 0
 while index <= last
   alterparam level = $&index
   reset
+  save v(tankp) v(tankn) v(vctrl) v(vddvco) i(vddvco) i(vddcml) i(vddbuf)
   run
   write vco_level{$&index}.raw
   let index = index + 1
 end
+
+* the first bands at two levels from an ideal source, for the filter's shift, and the varactors'
+* own capacitance at vdd/2
+alterparam ideal = 1
+alterparam tstop = $&tideal
+alterparam level = $&reference1
+reset
+save v(tankp) v(tankn) v(vctrl) v(vddvco) i(vddvco) i(vddcml) i(vddbuf)
+run
+write vco_ideal{$&reference1}.raw
+alterparam level = $&reference2
+reset
+save v(tankp) v(tankn) v(vctrl) v(vddvco) i(vddvco) i(vddcml) i(vddbuf)
+run
+write vco_ideal{$&reference2}.raw
 let middle = last / 2
 alterparam level = $&middle
 reset
 ac lin 1 100k 100k
-let vctrl_cap = -imag(i(vctrl)) / (2 * pi * 100e3)
+let vctrl_cap = imag(i(vsense) / v(vctrl)) / (2 * pi * 100e3)
 print vctrl_cap
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Oscillator bench: frequency over every band code and the control window, with the real loads."""
+"""Oscillator bench: frequency over every band code and the control window, with the real loads and the filter."""
 
 import csv
 import sys
@@ -17,6 +17,7 @@ SEARCH_OFFSET = 0.26
 LOCK_TARGETS = (2.34e9, 2.40e9, 2.46e9)
 
 DECK = Path(__file__).with_name("vco.cir")
+STARTUP_DECK = Path(__file__).with_name("vco_startup.cir")
 
 # one run a control level: start-up, then every band in Gray order, so that one bit changes at a time
 START = 25e-9
@@ -24,6 +25,20 @@ BAND_SETTLE = 8e-9
 MEASURE = 5e-9
 EDGE = 100e-12
 ORDER = [code ^ (code >> 1) for code in range(BANDS)]
+
+# the levels that the ideal source also drives, over the first four bands in Gray order (bands 0 to
+# 3, where the swing and so the ripple are largest), and the folding of vctrl onto the tank's phase
+REFERENCE_LEVELS = (2, 4)
+REFERENCE_WINDOWS = 4
+RIPPLE_BINS = 64
+
+# start-up: the enable edge of the start-up deck, and the frequency read over sliding windows
+ENABLE = 1e-9
+STARTUP_TOLERANCE = 10e-6
+STARTUP_WINDOW = 20e-9
+STARTUP_STEP = 5e-9
+STARTUP_FINAL = 50e-9
+STARTUP_STILL = 3e-6
 
 
 class TableError(ValueError):
@@ -177,6 +192,74 @@ def read_table(path):
     return check(table)
 
 
+def even_ripple(time, vctrl, difference, start, end, bins=RIPPLE_BINS):
+    """Peak-to-peak of the part of vctrl that repeats every half cycle of the tank.
+
+    vctrl is folded onto the tank's phase over the whole cycles between start and end, after a
+    straight line through the cycle means is taken out, and the folded wave is averaged with
+    itself half a cycle on, which cancels the odd harmonics."""
+    time, vctrl = np.asarray(time, dtype=float), np.asarray(vctrl, dtype=float)
+    edges = waves.crossings(time, difference, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= end)]
+    if edges.size < 5:
+        raise TableError(f"{edges.size} tank cycles start between {start:g} and {end:g} s, five or more needed")
+    phases = np.arange(bins) / bins
+    cycles = np.array([np.interp(first + (second - first) * phases, time, vctrl)
+                       for first, second in zip(edges[:-1], edges[1:])])
+    means = cycles.mean(axis=1)
+    index = np.arange(means.size)
+    cycles = cycles - np.polyval(np.polyfit(index, means, 1), index)[:, None]
+    folded = cycles.mean(axis=0)
+    even = (folded + np.roll(folded, bins // 2)) / 2
+    return float(np.ptp(even))
+
+
+def ripple_shift(filtered, direct, table):
+    """Largest relative frequency change of the filter-driven oscillator against the ideal source.
+
+    Both lists hold the rows of one level. The filter-driven run settles a few mV away from the
+    level, so that difference is taken out with the table's gain before the two are compared."""
+    if not direct:
+        raise TableError("no band was driven from the ideal source")
+    by_band = {row["band"]: row for row in filtered}
+    worst = 0.0
+    for row in direct:
+        if row["band"] not in by_band:
+            raise TableError(f"band {row['band']} has no filter-driven run to compare with")
+        other = by_band[row["band"]]
+        gain = kvco(table, row["band"], row["vctrl"])
+        shift = (other["freq"] - gain * (other["vctrl"] - row["vctrl"])) / row["freq"] - 1
+        if abs(shift) > abs(worst):
+            worst = shift
+    return worst
+
+
+def startup_time(time, difference, enable=ENABLE, tolerance=STARTUP_TOLERANCE, window=STARTUP_WINDOW,
+                 step=STARTUP_STEP, final=STARTUP_FINAL, still=STARTUP_STILL):
+    """Time from enable until the frequency over a sliding window stays within tolerance of its final value.
+
+    The final value is the mean over the last final seconds, and over twice that the windowed
+    frequency must hold within still of it, or the oscillator has not settled."""
+    edges = waves.crossings(time, difference, 0.0, "rise")
+    edges = edges[edges > enable]
+    if edges.size < 3 or edges[-1] - edges[0] < 3 * final + window:
+        raise TableError("the start-up record holds too few cycles after enable")
+    centres = np.arange(edges[0] + window / 2, edges[-1] - window / 2, step)
+    frequencies = []
+    for centre in centres:
+        inside = edges[(edges >= centre - window / 2) & (edges <= centre + window / 2)]
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    frequencies = np.array(frequencies)
+    settled = np.mean(frequencies[centres >= centres[-1] - final])
+    tail = frequencies[centres >= centres[-1] - 2 * final]
+    if np.max(np.abs(tail / settled - 1)) > still:
+        raise TableError(f"the frequency still moves {np.ptp(tail) / settled * 1e6:.1f} ppm at the end of the start-up run")
+    outside = np.flatnonzero(np.abs(frequencies / settled - 1) > tolerance)
+    if outside.size == 0:
+        return float(centres[0] - enable)
+    return float(centres[outside[-1] + 1] - enable)
+
+
 def schedule():
     """Band sources for one run, and the window in which each band is measured."""
     windows, edges = [], []
@@ -213,7 +296,7 @@ def _vector(raw, name, path):
 
 
 def read_level(path, windows):
-    """Frequency, control voltage, swing, common mode and block powers for each band of one run."""
+    """Frequency, control voltage and its ripple, swing, common mode and block powers for each band of one run."""
     raw = spice.read_raw(path)
     time = raw["time"]
     tankp, tankn = _vector(raw, "v(tankp)", path), _vector(raw, "v(tankn)", path)
@@ -228,6 +311,7 @@ def read_level(path, windows):
         rows.append({
             "band": band,
             "vctrl": average(time, vctrl, start, end),
+            "ripple": even_ripple(time, vctrl, tankp - tankn, start, end),
             "freq": waves.frequency(time[inside], difference, 0.0),
             "swing": (difference.max() - difference.min()) / 2,
             "cm": average(time, (tankp + tankn) / 2, start, end),
@@ -236,26 +320,44 @@ def read_level(path, windows):
     return rows
 
 
+def startup(folder):
+    """Start-up time of the oscillator from enable, its control through the filter."""
+    raw_path = Path(folder) / "vco_startup.raw"
+    spice.run(spice.compose(STARTUP_DECK.read_text()), folder, "vco_startup")
+    raw = spice.read_raw(raw_path)
+    tankp, tankn = _vector(raw, "v(tankp)", raw_path), _vector(raw, "v(tankn)", raw_path)
+    return startup_time(raw["time"], tankp - tankn)
+
+
 def measure(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("vco_level*.raw"):
+    for old in list(folder.glob("vco_level*.raw")) + list(folder.glob("vco_ideal*.raw")):
         old.unlink()
     sources, windows, stop = schedule()
     (folder / "schedule.spice").write_text(sources)
-    text = spice.compose(DECK.read_text(), params={"tstop": f"{stop + 1e-9:.6g}"},
-                         includes=[folder / "schedule.spice"])
+    reference = windows[:REFERENCE_WINDOWS]
+    params = {"tstop": f"{stop + 1e-9:.6g}", "tideal": f"{reference[-1][2] + 1e-9:.6g}",
+              "reference1": REFERENCE_LEVELS[0], "reference2": REFERENCE_LEVELS[1]}
+    text = spice.compose(DECK.read_text(), params=params, includes=[folder / "schedule.spice"])
     printed = spice.run(text, folder, "vco")
 
     levels = sorted(folder.glob("vco_level*.raw"), key=lambda path: int(path.stem[len("vco_level"):]))
     numbers = [int(path.stem[len("vco_level"):]) for path in levels]
     if len(levels) < 5 or numbers != list(range(len(levels))):
         raise TableError(f"control levels {numbers} simulated, five or more in a row from 0 needed")
-    rows = [row for path in levels for row in read_level(path, windows)]
+    by_level = [read_level(path, windows) for path in levels]
+    rows = [row for level in by_level for row in level]
     table = {band: (np.array([row["vctrl"] for row in rows if row["band"] == band]),
                     np.array([row["freq"] for row in rows if row["band"] == band])) for band in range(BANDS)}
     check(table)
     write_table(folder / "vco_table.csv", table)
+    shifts = []
+    for level in REFERENCE_LEVELS:
+        path = folder / f"vco_ideal{level}.raw"
+        if not path.exists():
+            raise TableError(f"the deck wrote no run from the ideal source at level {level}")
+        shifts.append(ripple_shift(by_level[level], read_level(path, reference), table))
 
     supply = spice.read_raw(levels[0])["v(vddvco)"]
     vdd = float(np.median(supply))
@@ -281,6 +383,9 @@ def measure(folder):
         "tank_swing_v": float(min(swings)),
         "tank_swing_max_v": float(max(swings)),
         "tank_cm_v": float(np.mean([row["cm"] for row in rows])),
+        "vco_ripple_mv": 1e3 * max(row["ripple"] for row in rows),
+        "vco_ripple_shift_ppm": 1e6 * max(abs(shift) for shift in shifts),
+        "vco_startup_ns": 1e9 * startup(folder),
     }
 
 

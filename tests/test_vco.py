@@ -157,3 +157,85 @@ def test_schedule_measures_each_band_after_its_edge():
         assert start - end == pytest.approx(vco.BAND_SETTLE)
     assert stop == pytest.approx(windows[-1][2])
     assert sources.count("pwl(") == 4
+
+
+def tank_and_control(ripple=5e-3, odd=20e-3, drift=2e4, frequency=2.4e9, cycles=40, points=64):
+    time = np.arange(cycles * points + 1) / (points * frequency)
+    phase = 2 * np.pi * frequency * time
+    difference = np.sin(phase)
+    vctrl = 0.9 + ripple * np.cos(2 * phase + 0.3) + odd * np.sin(phase + 0.2) + drift * time
+    return time, vctrl, difference
+
+
+def test_even_ripple_is_peak_to_peak_of_the_second_harmonic():
+    time, vctrl, difference = tank_and_control()
+    assert vco.even_ripple(time, vctrl, difference, 0, time[-1]) == pytest.approx(10e-3, rel=0.02)
+
+
+def test_even_ripple_ignores_the_fundamental_and_a_drift():
+    time, vctrl, difference = tank_and_control(ripple=0.0, odd=50e-3, drift=1e5)
+    assert vco.even_ripple(time, vctrl, difference, 0, time[-1]) < 0.2e-3
+
+
+def test_even_ripple_needs_whole_cycles():
+    time, vctrl, difference = tank_and_control(cycles=3)
+    with pytest.raises(vco.TableError):
+        vco.even_ripple(time, vctrl, difference, 0, time[-1])
+
+
+def shifted_rows(shifts, offset=3e-3):
+    """Rows of one level from the ideal source and from the filter, the latter offset in control."""
+    table = linear_table()
+    direct, filtered = [], []
+    for band, shift in shifts.items():
+        freq = vco.frequency(table, band, 0.79)
+        direct.append({"band": band, "vctrl": 0.79, "freq": freq})
+        filtered.append({"band": band, "vctrl": 0.79 + offset, "freq": freq * (1 + shift) + GAIN * offset})
+    return table, direct, filtered
+
+
+@pytest.mark.parametrize("shifts, worst", [
+    ({3: 80e-6, 9: -120e-6}, -120e-6),
+    ({3: -120e-6, 9: 80e-6}, -120e-6),
+    ({3: 50e-6}, 50e-6),
+])
+def test_shift_takes_out_the_control_offset_and_keeps_the_worst(shifts, worst):
+    table, direct, filtered = shifted_rows(shifts)
+    assert vco.ripple_shift(filtered, direct, table) == pytest.approx(worst, abs=0.5e-6)
+
+
+def test_shift_without_a_matching_band_fails():
+    table, direct, filtered = shifted_rows({3: 50e-6, 9: 10e-6})
+    with pytest.raises(vco.TableError):
+        vco.ripple_shift(filtered[:1], direct, table)
+    with pytest.raises(vco.TableError):
+        vco.ripple_shift(filtered, [], table)
+
+
+def settling_tank(amplitude=1000e-6, tau=100e-9, start=50e-9, stop=1.2e-6, frequency=1e9, points=40):
+    time = np.arange(0, stop, 1 / (points * frequency))
+    late = np.clip(time - start, 0, None)
+    # phase of f0 (1 + a exp(-t / tau)) after start, flat before it
+    cycles = frequency * (time + amplitude * tau * (1 - np.exp(-late / tau)) + amplitude * np.minimum(time - start, 0))
+    return time, np.sin(2 * np.pi * cycles)
+
+
+@pytest.mark.parametrize("amplitude", [1000e-6, -1000e-6])
+def test_startup_of_a_known_exponential_from_either_side(amplitude):
+    time, difference = settling_tank(amplitude=amplitude)
+    expected = 50e-9 + 100e-9 * np.log(1000 / 10) - vco.ENABLE
+    assert vco.startup_time(time, difference) == pytest.approx(expected, abs=6e-9)
+
+
+def test_startup_time_scales_with_the_time_constant():
+    time, difference = settling_tank(tau=50e-9)
+    expected = 50e-9 + 50e-9 * np.log(1000 / 10) - vco.ENABLE
+    assert vco.startup_time(time, difference) == pytest.approx(expected, abs=6e-9)
+
+
+def test_startup_still_drifting_fails():
+    time, difference = settling_tank(tau=400e-9)
+    with pytest.raises(vco.TableError):
+        vco.startup_time(time, difference)
+    with pytest.raises(vco.TableError):
+        vco.startup_time(time[:2000], difference[:2000])
