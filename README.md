@@ -10,7 +10,7 @@ kemfracsyn is a fractional-N clock synthesizer IP for the 2.4 GHz-class ADC of a
                           +-- divider (4 x div23) <----+---------+------+
                                 ^ p[3:0], restart
  modulator (rtl/mash.sv), clocked by divclk from the divider
- bias --> currents, vref and vsearch for every block
+ bias --> currents for every block, and vpre (vsearch, vref or a window edge, by sel1 sel0) for hold
 ```
 
 The analog blocks are hand-written SPICE subcircuits on the PDK's devices, one block a file under analog/, with junction areas and estimated wire loads. The modulator is synthesisable SystemVerilog under rtl/, and runs inside the transistor loop through ngspice's d_cosim.
