@@ -31,7 +31,7 @@ vgear gear 0 0
 xlf pump vctrl hold gear vpre vddvco 0 lf
 cwvctrl vctrl 0 10f
 
-* the reference run drives vctrl from the level with no source impedance
+* the reference runs drive vctrl from the level with no source impedance
 rdirect level vctrl {ideal ? 1m : 1t}
 
 * A symmetric tank holds its balance point in a noiseless simulation, so a short
