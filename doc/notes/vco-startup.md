@@ -14,4 +14,4 @@ The ladder is now 10 kohm in all (180 uA) and each gate's bias resistor 10 kohm,
 | ss, 1.71 V, -40 C | 835 |
 | ff, 1.71 V, 105 C | 605 |
 
-The rest is the filter's own time constant, which only a smaller C2 or C3 would shorten.
+The rest is the filter's own time constant, which only a smaller C2 or C3 would shorten. With hold on for the first 300 ns, as the sequencer starts the oscillator, the hold switches take that charge, and in one run of the same deck at tt the frequency was within 10 ppm 310 ns after enable.
