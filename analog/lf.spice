@@ -11,8 +11,8 @@ xr1a in r1m vss sky130_fd_pr__res_high_po_0p35 l=5.565 $ 6.5k
 xr1b r1m c1top vss sky130_fd_pr__res_high_po_0p35 l=12.098 $ 13k, shorted in gear
 xc1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=99 mult=99 $ 180 pF
 xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=4 mult=4 $ 6 pF
-xr3 in vctrl vss sky130_fd_pr__res_high_po_0p35 l=34.21 $ 35k
-xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(c3/2e-15)-0.15} l={sqrt(c3/2e-15)-0.15} $ the vco's varactor wells make up the rest of 1.5 pF
+xr3 in vctrl vss sky130_fd_pr__res_high_po_0p35 l=6.17 $ 7.1k, the 3 mhz pole with 7.5 pf on vctrl
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(c3/2e-15)-0.15} l={sqrt(c3/2e-15)-0.15} $ the oscillator's 6 pf and its varactors make up the rest of 7.5 pF
 
 * gear switch across the 13k part
 xgn r1m gear c1top vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ lvt transmission gate, under 400 ohm over the window at ss
@@ -23,6 +23,8 @@ xhcn c1top hold vpre vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=
 xhcp c1top holdb vpre vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 xhvn vctrl hold vpre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ c3 and the pull of r3: small, so that its release charge stays a few mV
 xhvp vctrl holdb vpre vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhin in hold vpre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pump node too, or c2 trails through r1 and r3 for 400 ns
+xhip in holdb vpre vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
 cwin in vss 10f

@@ -6,6 +6,7 @@ module mash_tb;
     logic        rst_n = 1'b0;
     logic [4:0]  nint;
     logic [23:0] frac;
+    logic        first_only = 1'b0;
     logic [3:0]  p;
     int          cycles;
     int          restart;
@@ -29,6 +30,8 @@ module mash_tb;
             $fatal(1, "plusargs nint, frac, cycles and out are required");
         if (!$value$plusargs("restart=%d", restart))
             restart = 0;
+        if ($test$plusargs("first_only"))
+            first_only = 1'b1;
         out = $fopen(path, "w");
 
         // word in reset, then the run

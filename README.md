@@ -10,7 +10,7 @@ kemfracsyn is a fractional-N clock synthesizer IP for the 2.4 GHz-class ADC of a
                           +-- divider (4 x div23) <----+---------+------+
                                 ^ p[3:0], restart
  modulator (rtl/mash.sv), clocked by divclk from the divider
- bias --> currents, vref and vsearch for every block
+ bias --> currents for every block, and vpre (vsearch, vref or a window edge, by sel1 sel0) for hold
 ```
 
 The analog blocks are hand-written SPICE subcircuits on the PDK's devices, one block a file under analog/, with junction areas and estimated wire loads. The modulator is synthesisable SystemVerilog under rtl/, and runs inside the transistor loop through ngspice's d_cosim.
@@ -52,6 +52,9 @@ The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Ver
 | `make loop` | builds the modulator and the model, runs the whole transistor loop at tt (`CORNER=ss` or `ff` for another corner), prints its lock figures and writes doc/plots/lock_tt.png |
 | `make test` | builds everything and runs the unit tests of the measurement code, the modulator and the model, with the RTL lint |
 | `make model` | runs the behavioural loop alone |
+| `make logic` | runs the logic bench: the logic around a behavioural PLL in Verilator, and its reset test in Icarus |
+| `make pump-table` | runs the blocks bench at tt, ss and ff and regenerates rtl/pump_table.svh, centred at tt unless a corner then leaves the bandwidth window (`PUMP_CORNERS=tt` for the centring alone) |
+| `python3 -m model.spur FILE` | prices a charge-against-phase curve (columns mode, lateness_ns, charge_fc) in the nominal loop over the fraction set |
 | `make signoff` | runs `signoff run signoff/kemfracsyn.toml`, every bench at every corner |
 | `bash .ci/run` | what CI runs: installs the Python packages, `make test`, then the sign-off of every configuration, and prints signoff/pending |
 
@@ -61,7 +64,7 @@ The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Ver
 |---|---|
 | analog/ | the leaf blocks (pfd, cp, lf, vco, coil, cml2cmos, div23, bias, outbuf), the divider chain and the loop top |
 | bench/ | ngspice decks of every block and of the loop, with the Python that runs them and turns their waveforms into figures |
-| rtl/ | the modulator and its wrapper for d_cosim |
+| rtl/ | the logic: modulator, sequencer, band search, lock detection, registers and the top, with wrappers for d_cosim |
 | model/ | the behavioural loop (Verilog-A oscillator, divider model, the modulator), the linear loop model, the bit-exact modulator model and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ |
