@@ -6,14 +6,46 @@ xn2 tankn tankp tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as
 xp1 tankp tankn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ lvt at its minimum length: the standard pfet needs 1 v of vsg at 1.5 ma
 xp2 tankn tankp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 
-* tail mirror and enable
-xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one 8 um finger of the tail, 100 ua
-xtail tail gate vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.3 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.28 $ 30 fingers, 3 ma at equal vds, twice minimum length
-xpass ibias en gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2k, with xcgate a 50 mhz low-pass on the mirror's noise
-xcgate gate vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pf
+* tail mirror
+* The diode and the tail share one 24/1 finger and one unit of degeneration, so the
+* ratio of 30 holds over corners.
+xdiode ibias ibias dsrc vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 100 ua from the bias block
+xtail tail gate tsrc vss sky130_fd_pr__nfet_01v8 w=720 l=1 nf=30 ad=104.4 as=111.36 pd=728.7 ps=777.28 $ 3 ma, long and degenerated against its own flicker noise
+xrd1 dsrc dsrc1 vss sky130_fd_pr__res_high_po_5p73 l=2 $ five units in series, 930 ohm
+xrd2 dsrc1 dsrc2 vss sky130_fd_pr__res_high_po_5p73 l=2
+xrd3 dsrc2 dsrc3 vss sky130_fd_pr__res_high_po_5p73 l=2
+xrd4 dsrc3 dsrc4 vss sky130_fd_pr__res_high_po_5p73 l=2
+xrd5 dsrc4 vss vss sky130_fd_pr__res_high_po_5p73 l=2
+xrt1 tsrc vss vss sky130_fd_pr__res_high_po_5p73 l=2 $ six units in parallel, 31 ohm, 90 mv at 3 ma
+xrt2 tsrc vss vss sky130_fd_pr__res_high_po_5p73 l=2
+xrt3 tsrc vss vss sky130_fd_pr__res_high_po_5p73 l=2
+xrt4 tsrc vss vss sky130_fd_pr__res_high_po_5p73 l=2
+xrt5 tsrc vss vss sky130_fd_pr__res_high_po_5p73 l=2
+xrt6 tsrc vss vss sky130_fd_pr__res_high_po_5p73 l=2
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pf, shunts the tail's noise at twice the carrier and holds the tail's ripple near 10 mv
+
+* gate filter
+* The corner near 8 khz lies far inside the loop's bandwidth, so the noise of the diode
+* and of the bias block does not reach the tail.
+xpass ibias en mid vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, the body effect takes most of its drive at 0.9 v
+xrfilter mid gate vss sky130_fd_pr__res_high_po_0p35 l=1980 $ 2 mohm
+xcgate gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf beside the tail's own gate
 xoff gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail off while en is low
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up bypass
+* The bypass shorts the filter for 250 to 450 ns after en rises, so ibias must be up
+* before en. The half-size dummy takes back the charge that the bypass leaves on the
+* gate as it opens, which would otherwise move the frequency by about 30 ppm.
+xbypass mid lateb gate vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 450 ohm at ss, so the gate follows the diode within 0.1 mv
+xdummy gate lateout gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrdelay en late vss sky130_fd_pr__res_high_po_0p35 l=300 $ 300k
+xcdelay late vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pf
+xlatep lateb late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, to limit the crowbar current on the slow ramp
+xlaten lateb late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp lateout lateb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoutn lateout lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * varactor groups
 * Each group's gate is ac-coupled from the tank and biased at its own level (0.42 vdd,
@@ -102,4 +134,6 @@ cwtankp tankp vss 15f
 cwtankn tankn vss 15f
 cwvctrl vctrl vss 10f
 cwgate gate vss 5f
+cwtsrc tsrc vss 5f
+cwmid mid vss 2f
 .ends vco
