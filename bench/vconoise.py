@@ -32,7 +32,8 @@ TAIL_STEP = 90e-6
 TAIL_SETTLE = 10e-9
 TAIL_WINDOW = 8e-9
 STATES = 16
-FLICKER_SPAN = 1e4
+SLOW_SPAN = 1e6
+SLOW_POINTS = 4
 OFFSET = 1e6
 
 # the filter's resistors are a source of their own in the budget, and the bench's parts are no source
@@ -47,21 +48,45 @@ class NoiseError(ValueError):
 class PhaseNoise:
     """Free-running phase noise as the one-sided density of the phase's rate (rad^2/s^2/Hz).
 
-    white is flat, and flicker falls from its value at flicker_offset as offset^-flicker_slope."""
+    white is flat. slow holds the slow density at each of slow_offsets, joined
+    by straight lines in log-log, and beyond the ends it follows the end
+    segments, never rising past the last offset."""
 
     carrier: float
     white: float
-    flicker: float
-    flicker_offset: float
-    flicker_slope: float
+    slow: tuple
+    slow_offsets: tuple
+
+    def __post_init__(self):
+        slow = np.asarray(self.slow, dtype=float)
+        offsets = np.asarray(self.slow_offsets, dtype=float)
+        if slow.ndim != 1 or slow.shape != offsets.shape or slow.size < 2:
+            raise NoiseError("the slow density needs two or more offsets, one value at each")
+        if np.any(offsets <= 0) or np.any(np.diff(offsets) <= 0):
+            raise NoiseError("the slow offsets must be positive and rise")
+        if not (np.all(np.isfinite(slow)) and np.all(slow >= 0) and np.isfinite(self.white) and self.white >= 0):
+            raise NoiseError("a density is negative or not a number")
+
+    def slow_rate(self, offset):
+        slow = np.asarray(self.slow, dtype=float)
+        if not np.any(slow > 0):
+            return np.zeros_like(offset)
+        level = np.log(np.maximum(slow, slow.max() * 1e-30))
+        where = np.log(np.asarray(self.slow_offsets, dtype=float))
+        low_slope = (level[1] - level[0]) / (where[1] - where[0])
+        high_slope = min((level[-1] - level[-2]) / (where[-1] - where[-2]), 0.0)
+        x = np.log(offset)
+        y = np.interp(x, where, level)
+        y = np.where(x < where[0], level[0] + low_slope * (x - where[0]), y)
+        y = np.where(x > where[-1], level[-1] + high_slope * (x - where[-1]), y)
+        return np.exp(y)
 
     def density(self, offset):
         """L(f) in rad^2/Hz, single sideband."""
         offset = np.asarray(offset, dtype=float)
         if np.any(offset <= 0):
             raise NoiseError("offsets must be positive")
-        rate = self.white + self.flicker * (self.flicker_offset / offset) ** self.flicker_slope
-        return rate / (2 * (2 * np.pi * offset) ** 2)
+        return (self.white + self.slow_rate(offset)) / (2 * (2 * np.pi * offset) ** 2)
 
     def dbc(self, offset):
         return 10 * np.log10(self.density(offset))
@@ -69,7 +94,8 @@ class PhaseNoise:
     def at_carrier(self, carrier):
         """The same oscillator at another carrier, its noise scaled as the carrier squared."""
         ratio = (carrier / self.carrier) ** 2
-        return replace(self, carrier=carrier, white=self.white * ratio, flicker=self.flicker * ratio)
+        return replace(self, carrier=carrier, white=self.white * ratio,
+                       slow=tuple(float(value) * ratio for value in self.slow))
 
 
 # kicks
@@ -266,20 +292,34 @@ def flicker(name):
     return name.endswith("1overf")
 
 
-def rate(isf, phases, states, dc=None):
-    """White and flicker densities of the phase's rate from the noise at the cycle's states.
+def slow_part(density, flicker_noise, points=SLOW_POINTS):
+    """The part of one generator's density at the lowest frequencies that the carrier does not see.
+
+    Flicker is slow throughout. A thermal generator counts only where its path
+    passes low offsets and not the carrier, as through the tail's gate filter,
+    because its density at the carrier is already in the white part."""
+    density = np.asarray(density, dtype=float)
+    if density.size < points + 1:
+        raise NoiseError(f"a run holds {density.size} frequencies, {points + 1} or more needed")
+    if flicker_noise:
+        return density[:points]
+    return np.sqrt(np.maximum(density[:points] ** 2 - density[-1] ** 2, 0.0))
+
+
+def rate(isf, phases, states, dc=None, points=SLOW_POINTS):
+    """White and slow densities of the phase's rate from the noise at the cycle's states.
 
     states holds, for each phase, the generators' densities in the sensed
     current of tankp, of tankn and of their sum. The white part is the mean
     over the cycle of the sensitivity-weighted density at the carrier, the last
-    frequency of each run, and the cross term comes from the sum. Flicker
-    up-converts through the sensitivity's DC part: each flicker generator's
+    frequency of each run, and the cross term comes from the sum. Slow noise
+    up-converts through the sensitivity's DC part: each generator's slow
     current into each node is taken to keep its sign over the cycle, the
     relative sign of the two nodes is read where both carry the most, and the
     signed, weighted currents are averaged over the cycle before squaring.
-    dc, when given, replaces the sensitivity's DC part for flicker alone.
-    Returns the white density and the flicker density at the first and second
-    frequency."""
+    dc, when given, replaces the sensitivity's DC part for slow noise alone.
+    Returns the white density and the slow density at each of the first
+    points frequencies."""
     if len(phases) != len(states) or not states:
         raise NoiseError("one state is needed at each phase")
     weight_p = fourier(isf, phases)
@@ -300,11 +340,10 @@ def rate(isf, phases, states, dc=None):
         isf = np.r_[dc, isf[1:]]
         weight_p = fourier(isf, phases)
         weight_n = fourier(isf, np.asarray(phases) + np.pi)
-    low = np.zeros(2)
-    for name in sorted(name for name in names if flicker(name)):
-        amplitude_p = np.array([state[0][name][:2] for state in states])
-        amplitude_n = np.array([state[1][name][:2] for state in states])
-        amplitude_s = np.array([state[2][name][:2] for state in states])
+    low = np.zeros(points)
+    for name in sorted(names):
+        amplitude_p, amplitude_n, amplitude_s = (
+            np.array([slow_part(state[node][name], flicker(name), points) for state in states]) for node in range(3))
         strongest = int(np.argmax(amplitude_p[:, 0] * amplitude_n[:, 0]))
         cross = (amplitude_s[strongest, 0] ** 2 - amplitude_p[strongest, 0] ** 2
                  - amplitude_n[strongest, 0] ** 2)
@@ -315,12 +354,12 @@ def rate(isf, phases, states, dc=None):
 
 
 def phase_noise(carrier, white, low, frequencies):
-    """PhaseNoise from the white density and the flicker densities at two frequencies."""
-    first, second = frequencies
-    if not 0 < first < second or low[0] < 0 or low[1] < 0 or white <= 0:
+    """PhaseNoise from the white density and the slow densities at their frequencies."""
+    low = np.asarray(low, dtype=float)
+    if white <= 0 or low.shape != np.shape(frequencies):
         raise NoiseError("the noise runs gave no usable density")
-    slope = float(np.log(low[0] / low[1]) / np.log(second / first)) if np.all(low > 0) else 1.0
-    return PhaseNoise(carrier, float(white), float(low[0]), float(first), slope)
+    return PhaseNoise(carrier, float(white), tuple(float(value) for value in low),
+                      tuple(float(value) for value in frequencies))
 
 
 # runs
@@ -346,7 +385,7 @@ def kick_run(folder, vctrl, bits, period):
 
 
 def state_run(folder, vctrl, bits, phases, tankp, tankn, carrier):
-    frequencies = (carrier / FLICKER_SPAN, 10 * carrier / FLICKER_SPAN)
+    frequencies = tuple(carrier / SLOW_SPAN * 10 ** index for index in range(SLOW_POINTS))
     lines = [f".csparam states={len(phases)}", f".csparam fstart={frequencies[0]:.9g}",
              f".csparam fstop={carrier:.9g}"]
     for index, (high, low) in enumerate(zip(tankp, tankn)):
@@ -366,8 +405,10 @@ def state_run(folder, vctrl, bits, phases, tankp, tankn, carrier):
                 raise NoiseError(f"{path.name} was not written")
             vectors = spice.read_raw(path)
             found = vectors["frequency"]
-            if found.size < 3 or not np.isclose(found[-1], carrier, rtol=1e-4):
+            if found.size < SLOW_POINTS + 1 or not np.isclose(found[-1], carrier, rtol=1e-4):
                 raise NoiseError(f"{path.name}: the sweep does not end at the carrier")
+            if not np.allclose(found[:SLOW_POINTS], frequencies, rtol=1e-4):
+                raise NoiseError(f"{path.name}: the sweep misses the slow frequencies")
             runs.append(generators(vectors))
         states.append(tuple(runs))
     return states, frequencies

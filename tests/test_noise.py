@@ -26,7 +26,7 @@ def test_integral_of_an_inverse_square_source_through_a_first_order_high_pass():
 def test_oscillator_term_at_minus_105_dbc_reproduces_the_review_case():
     grid = noise.offsets()
     white = 10 ** (-105 / 10) * 2 * (2 * np.pi * 1e6) ** 2
-    oscillator = vconoise.PhaseNoise(CARRIER, white, 0.0, 1e5, 1.0)
+    oscillator = vconoise.PhaseNoise(CARRIER, white, (0.0, 0.0), (1e5, 1e6))
     weighted = noise.variance(grid, noise.vco_term(linear.Loop(), grid, oscillator))
     brick_wall = noise.variance(grid, oscillator.density(grid) * (grid > linear.Loop().bandwidth()))
     assert weighted == pytest.approx(5.6e-4, rel=0.02)
@@ -36,7 +36,7 @@ def test_oscillator_term_at_minus_105_dbc_reproduces_the_review_case():
 def test_oscillator_term_at_minus_112_dbc_matches_the_budget():
     grid = noise.offsets()
     white = 10 ** (-112 / 10) * 2 * (2 * np.pi * 1e6) ** 2
-    oscillator = vconoise.PhaseNoise(CARRIER, white, 0.0, 1e5, 1.0)
+    oscillator = vconoise.PhaseNoise(CARRIER, white, (0.0, 0.0), (1e5, 1e6))
     assert noise.variance(grid, noise.vco_term(linear.Loop(), grid, oscillator)) == pytest.approx(1.1e-4, rel=0.02)
 
 
@@ -53,15 +53,37 @@ def test_jitter_of_the_limit_and_of_the_budget():
 
 def test_phase_noise_density_in_dbc_and_its_carrier_scaling():
     white = 10 ** (-120 / 10) * 2 * (2 * np.pi * 1e6) ** 2
-    oscillator = vconoise.PhaseNoise(CARRIER, white, 0.0, 1e5, 1.0)
+    oscillator = vconoise.PhaseNoise(CARRIER, white, (0.0, 0.0), (1e5, 1e6))
     assert oscillator.dbc(1e6) == pytest.approx(-120, abs=1e-9)
     assert oscillator.dbc(1e7) == pytest.approx(-140, abs=1e-9)
     assert oscillator.at_carrier(2 * CARRIER).dbc(1e6) == pytest.approx(-120 + 20 * math.log10(2), abs=1e-9)
 
 
 def test_flicker_adds_its_own_slope():
-    oscillator = vconoise.PhaseNoise(CARRIER, 0.0, 100.0, 1e5, 1.0)
+    oscillator = vconoise.PhaseNoise(CARRIER, 0.0, (100.0, 10.0), (1e5, 1e6))
     assert oscillator.dbc(1e5) - oscillator.dbc(1e6) == pytest.approx(30, abs=1e-9)
+    assert oscillator.dbc(1e4) - oscillator.dbc(1e5) == pytest.approx(30, abs=1e-9)
+    assert oscillator.dbc(1e6) - oscillator.dbc(1e7) == pytest.approx(30, abs=1e-9)
+
+
+def test_slow_density_bends_where_its_points_bend():
+    # a filtered source: flat rate to 10 kHz, falling 20 dB a decade past it
+    oscillator = vconoise.PhaseNoise(CARRIER, 0.0, (1e4, 1e4, 1e2, 1.0), (1e3, 1e4, 1e5, 1e6))
+    assert oscillator.slow_rate(np.array([3e3, 3e4, 3e5])) == pytest.approx([1e4, 1e4 / 9, 1e2 / 9], rel=1e-9)
+    assert oscillator.slow_rate(np.array([1e7])) == pytest.approx([1e-2], rel=1e-9)
+    assert oscillator.at_carrier(2 * CARRIER).slow_rate(np.array([3e4])) == pytest.approx([4e4 / 9], rel=1e-9)
+
+
+def test_slow_density_never_rises_past_its_last_point():
+    oscillator = vconoise.PhaseNoise(CARRIER, 0.0, (1.0, 10.0), (1e5, 1e6))
+    assert oscillator.slow_rate(np.array([1e7, 1e8])) == pytest.approx([10.0, 10.0])
+
+
+def test_garbled_slow_density_fails():
+    for slow, offsets in [((1.0,), (1e5,)), ((1.0, 2.0), (1e6, 1e5)), ((-1.0, 2.0), (1e5, 1e6)),
+                          ((np.nan, 2.0), (1e5, 1e6)), ((1.0, 2.0, 3.0), (1e5, 1e6))]:
+        with pytest.raises(vconoise.NoiseError):
+            vconoise.PhaseNoise(CARRIER, 1.0, slow, offsets)
 
 
 def test_negative_variance_or_garbled_density_fails():
@@ -375,7 +397,7 @@ def test_white_noise_into_one_node_weights_by_that_node():
     phases = 2 * np.pi * np.arange(16) / 16
     name = "onoise.m.xvco.xp1.m.id"
     states = [state({name: 1e-11}, {name: 0.0}, {name: 1e-11}) for _ in phases]
-    white, low = vconoise.rate(KNOWN, phases, states)
+    white, low = vconoise.rate(KNOWN, phases, states, points=2)
     expected = np.mean(vconoise.fourier(KNOWN, phases) ** 2) * 1e-22
     assert white == pytest.approx(expected, rel=1e-9)
     assert low == pytest.approx([0, 0])
@@ -385,13 +407,48 @@ def test_flicker_in_common_mode_takes_the_dc_part_and_in_difference_cancels():
     phases = 2 * np.pi * np.arange(16) / 16
     name = "onoise.m.xvco.xtail.m.1overf"
     common = [state({name: 1e-9}, {name: 1e-9}, {name: 2e-9}) for _ in phases]
-    _, low = vconoise.rate(KNOWN, phases, common, dc=5e10)
+    _, low = vconoise.rate(KNOWN, phases, common, dc=5e10, points=2)
     assert low[0] == pytest.approx((2 * 5e10 * 1e-9) ** 2, rel=1e-6)
-    _, without = vconoise.rate(KNOWN, phases, common)
+    _, without = vconoise.rate(KNOWN, phases, common, points=2)
     assert without[0] == pytest.approx((2 * KNOWN[0] * 1e-9) ** 2, rel=1e-6)
     opposed = [state({name: 1e-9}, {name: 1e-9}, {name: 0.0}) for _ in phases]
-    _, cancelled = vconoise.rate(KNOWN, phases, opposed, dc=5e10)
+    _, cancelled = vconoise.rate(KNOWN, phases, opposed, dc=5e10, points=2)
     assert cancelled[0] < 1e-6 * low[0]
+
+
+def spectrum_state(p, n, both):
+    return ({name: np.array(value) for name, value in p.items()},
+            {name: np.array(value) for name, value in n.items()},
+            {name: np.array(value) for name, value in both.items()})
+
+
+def test_thermal_noise_counts_as_slow_only_above_its_density_at_the_carrier():
+    phases = 2 * np.pi * np.arange(16) / 16
+    name = "onoise_r.xvco.xrfilter.x0.rbody_thermal"
+    filtered = [spectrum_state({name: [3e-9, 3e-9, 1e-9]}, {name: [3e-9, 3e-9, 1e-9]}, {name: [6e-9, 6e-9, 2e-9]})
+                for _ in phases]
+    _, low = vconoise.rate(KNOWN, phases, filtered, dc=5e10, points=2)
+    assert low[0] == pytest.approx((2 * 5e10 * math.sqrt(8) * 1e-9) ** 2, rel=1e-6)
+    flat = [spectrum_state({name: [1e-9] * 3}, {name: [1e-9] * 3}, {name: [2e-9] * 3}) for _ in phases]
+    _, none = vconoise.rate(KNOWN, phases, flat, dc=5e10, points=2)
+    assert none == pytest.approx([0, 0])
+
+
+def test_flicker_keeps_its_whole_low_density():
+    phases = 2 * np.pi * np.arange(16) / 16
+    name = "onoise.m.xvco.xtail.m.1overf"
+    states = [spectrum_state({name: [3e-9, 1e-9, 1e-9]}, {name: [3e-9, 1e-9, 1e-9]}, {name: [6e-9, 2e-9, 2e-9]})
+              for _ in phases]
+    _, low = vconoise.rate(KNOWN, phases, states, dc=5e10, points=2)
+    assert low == pytest.approx([(2 * 5e10 * 3e-9) ** 2, (2 * 5e10 * 1e-9) ** 2], rel=1e-6)
+
+
+def test_slow_part_of_a_generator():
+    assert vconoise.slow_part([5.0, 4.0, 3.0], False, 2) == pytest.approx([4.0, math.sqrt(7)])
+    assert vconoise.slow_part([2.0, 1.0, 3.0], False, 2) == pytest.approx([0.0, 0.0])
+    assert vconoise.slow_part([2.0, 1.0, 3.0], True, 2) == pytest.approx([2.0, 1.0])
+    with pytest.raises(vconoise.NoiseError):
+        vconoise.slow_part([2.0, 1.0, 3.0], True, 3)
 
 
 def test_states_with_unlike_generators_fail():
