@@ -239,7 +239,8 @@ def startup_time(time, difference, enable=ENABLE, tolerance=STARTUP_TOLERANCE, w
     """Time from enable until the frequency over a sliding window stays within tolerance of its final value.
 
     The final value is the mean over the last final seconds, and over twice that the windowed
-    frequency must hold within still of it, or the oscillator has not settled."""
+    frequency must hold within still of it, or the oscillator has not settled. A window with
+    fewer than two edges, as before the tail conducts, counts as outside the tolerance."""
     edges = waves.crossings(time, difference, 0.0, "rise")
     edges = edges[edges > enable]
     if edges.size < 3 or edges[-1] - edges[0] < 3 * final + window:
@@ -248,13 +249,15 @@ def startup_time(time, difference, enable=ENABLE, tolerance=STARTUP_TOLERANCE, w
     frequencies = []
     for centre in centres:
         inside = edges[(edges >= centre - window / 2) & (edges <= centre + window / 2)]
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]) if inside.size > 1 else np.nan)
     frequencies = np.array(frequencies)
     settled = np.mean(frequencies[centres >= centres[-1] - final])
     tail = frequencies[centres >= centres[-1] - 2 * final]
+    if not np.all(np.isfinite(tail)):
+        raise TableError("the oscillator stops near the end of the start-up run")
     if np.max(np.abs(tail / settled - 1)) > still:
         raise TableError(f"the frequency still moves {np.ptp(tail) / settled * 1e6:.1f} ppm at the end of the start-up run")
-    outside = np.flatnonzero(np.abs(frequencies / settled - 1) > tolerance)
+    outside = np.flatnonzero(~(np.abs(frequencies / settled - 1) <= tolerance))
     if outside.size == 0:
         return float(centres[0] - enable)
     return float(centres[outside[-1] + 1] - enable)

@@ -239,3 +239,19 @@ def test_startup_still_drifting_fails():
         vco.startup_time(time, difference)
     with pytest.raises(vco.TableError):
         vco.startup_time(time[:2000], difference[:2000])
+
+
+def test_startup_waits_out_a_gap_before_the_tail_conducts():
+    # a decaying kick crosses zero once, then nothing until the oscillation builds at 80 ns
+    time, difference = settling_tank(start=80e-9)
+    difference = np.where(time < 80e-9, 0.0, difference)
+    difference[(time > 2e-9) & (time < 2.5e-9)] = np.sin(2 * np.pi * 2e9 * (time[(time > 2e-9) & (time < 2.5e-9)] - 2e-9))
+    expected = 80e-9 + 100e-9 * np.log(1000 / 10) - vco.ENABLE
+    assert vco.startup_time(time, difference) == pytest.approx(expected, abs=6e-9)
+
+
+def test_startup_that_stops_near_the_end_fails():
+    time, difference = settling_tank(tau=20e-9)
+    difference = np.where((time > 1.10e-6) & (time < 1.13e-6), 0.0, difference)
+    with pytest.raises(vco.TableError):
+        vco.startup_time(time, difference)
