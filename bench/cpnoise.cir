@@ -6,7 +6,7 @@ ven enx 0 {vdd}
 ren enx en 1k
 
 * the pump's reference current from the bias block, as in the loop
-xbias en vref vsearch ibias_cp ibias_vco ibias_cml ibias_buf vdd 0 bias
+xbias en 0 vdd vpre ibias_cp ibias_vco ibias_cml ibias_buf vdd 0 bias
 
 * up and dn both asserted, as during the reset overlap
 vup up 0 {vdd}

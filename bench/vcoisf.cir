@@ -10,7 +10,7 @@ ven enx 0 {vdd}
 ren enx en 1k
 
 * bias currents from the bias block, as in the loop
-xbias en vref vsearch ibias_cp ibias_vco ibias_cml ibias_buf vddbias 0 bias
+xbias en 0 vddbias vpre ibias_cp ibias_vco ibias_cml ibias_buf vddbias 0 bias
 
 * band code and control at the lock point
 * vctrl is driven through the filter, whose pump node is held at the lock level

@@ -10,7 +10,7 @@ ven enx 0 {vdd}
 ren enx en 1k
 
 * bias, band, control and loads as in the kicked deck
-xbias en vref vsearch ibias_cp ibias_vco ibias_cml ibias_buf vddbias 0 bias
+xbias en 0 vddbias vpre ibias_cp ibias_vco ibias_cml ibias_buf vddbias 0 bias
 vband3 band3 0 {b3*vdd}
 vband2 band2 0 {b2*vdd}
 vband1 band1 0 {b1*vdd}
