@@ -35,11 +35,16 @@ class FilterError(ValueError):
     pass
 
 
+class NoStep(FilterError):
+    pass
+
+
 def settle_time(time, value, start, stop, tolerance=TOLERANCE):
     """Time from start until value last leaves its final value +- tolerance before stop.
 
     The final value is the one at stop. A wave that still moves by a quarter of the tolerance over
-    the last tenth of the window has not settled, and neither has one that never left the band."""
+    the last tenth of the window has not settled, and reads as the whole window, the least that
+    its settling can take. A wave that never left the band has no step to time."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.ndim != 1 or not np.all(np.isfinite(value)):
@@ -51,10 +56,10 @@ def settle_time(time, value, start, stop, tolerance=TOLERANCE):
     final = segment[-1]
     tail = segment[window >= stop - 0.1 * (stop - start)]
     if np.ptp(tail) > STILL:
-        raise FilterError(f"still moving {np.ptp(tail) * 1e3:.2f} mV at {stop:g} s")
+        return float(stop - start)
     outside = np.flatnonzero(np.abs(segment - final) > tolerance)
     if outside.size == 0:
-        raise FilterError(f"no step at {start:g} s to settle from")
+        raise NoStep(f"no step at {start:g} s to settle from")
     last = outside[-1]
     before, after = segment[last] - final, segment[last + 1] - final
     edge = np.copysign(tolerance, before)
@@ -63,12 +68,22 @@ def settle_time(time, value, start, stop, tolerance=TOLERANCE):
 
 
 def settle_times(time, waves, steps=STEPS, stop=RELEASE_AT):
-    """Settling of every node after every step, as {(step, node): seconds}."""
+    """Settling of every node after every step, as {(step, node): seconds}.
+
+    A node already within the tolerance of its new level at a step reads zero for that step,
+    but a node that moves at no step at all is not driven by the sequence, and fails."""
     starts = [start for _, start in steps] + [stop]
     times = {}
-    for (name, start), end in zip(steps, starts[1:]):
-        for node, wave in waves.items():
-            times[(name, node)] = settle_time(time, wave, start, end)
+    for node, wave in waves.items():
+        moved = False
+        for (name, start), end in zip(steps, starts[1:]):
+            try:
+                times[(name, node)] = settle_time(time, wave, start, end)
+                moved = True
+            except NoStep:
+                times[(name, node)] = 0.0
+        if not moved:
+            raise FilterError(f"{node} moves at none of the {len(steps)} steps")
     return times
 
 

@@ -29,10 +29,15 @@ def test_settling_takes_the_last_excursion():
     assert lf.settle_time(time, value, 20e-9, 1.5e-6) == pytest.approx(390e-9, abs=0.1e-9)
 
 
-def test_a_wave_that_has_not_settled_or_never_moved_fails():
+def test_a_wave_still_moving_reads_as_its_whole_window():
     time, value = exponential(tau=1e-6)
-    with pytest.raises(lf.FilterError):
-        lf.settle_time(time, value, 20e-9, 1.5e-6)
+    assert lf.settle_time(time, value, 20e-9, 1.5e-6) == pytest.approx(1.48e-6)
+    time, value = exponential(target=0.35, start_level=1.45, tau=400e-9)
+    assert lf.settle_time(time, value, 20e-9, 1.5e-6) == pytest.approx(1.48e-6)
+
+
+def test_a_short_record_or_a_wave_that_never_moved_fails():
+    time, value = exponential(tau=1e-6)
     with pytest.raises(lf.FilterError):
         lf.settle_time(time, value[:-1], 20e-9, 1.5e-6)
     with pytest.raises(lf.FilterError):
@@ -63,6 +68,22 @@ def test_every_step_and_node_is_timed_and_the_worst_found(taus, worst):
     step, node, expected = worst
     assert max(times, key=times.get) == (step, node)
     assert max(times.values()) == pytest.approx(expected, rel=5e-3)
+
+
+def test_a_node_already_at_its_level_reads_zero_for_that_step():
+    time, waves, steps = sequence({"a": (20e-9, 30e-9)})
+    waves["b"] = np.where(time < 1.001e-6, 0.0, 1.16)
+    times = lf.settle_times(time, waves, steps, stop=2e-6)
+    assert times[("first", "b")] == 0.0
+    assert times[("second", "b")] == pytest.approx(1e-9, abs=0.02e-9)
+    assert times[("first", "a")] == pytest.approx(20e-9 * np.log(1.16 / 1e-3), rel=5e-3)
+
+
+def test_a_node_that_never_moves_fails():
+    time, waves, steps = sequence({"a": (20e-9, 30e-9)})
+    waves["b"] = np.full_like(time, 0.9)
+    with pytest.raises(lf.FilterError):
+        lf.settle_times(time, waves, steps, stop=2e-6)
 
 
 def test_peak_step_in_both_directions():
