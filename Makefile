@@ -6,7 +6,7 @@ COSIM := build/cosim/mash_cosim.so
 MODEL := build/model/vco.osdi build/model/divider.so
 LOCK := build/cosim/logic_cosim.so build/model/vcoband.osdi
 
-.PHONY: all test loop loop-whole model logic pump-table signoff lint clean
+.PHONY: all test loop loop-whole vco-startup model logic pump-table signoff lint clean
 
 all: $(COSIM) $(MODEL) $(LOCK)
 
@@ -49,6 +49,12 @@ loop-whole: all
 	SIGNOFF_HEADER=$(RUN)/header.spice SIGNOFF_NETLIST=$(RUN)/cells.spice SIGNOFF_DIR=build/whole/$(CORNER) \
 	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(RUN)/header.spice) $(PYTHON) -m bench.loop --whole
 	cp build/whole/$(CORNER)/lock_whole.png doc/plots/lock_whole_$(CORNER).png
+
+# the oscillator's start-up from enable at one corner, after a blocks run at the same corner
+vco-startup:
+	test -f $(BLOCKS)/$(CORNER)/header.spice
+	SIGNOFF_HEADER=$(BLOCKS)/$(CORNER)/header.spice SIGNOFF_NETLIST=$(BLOCKS)/$(CORNER)/cells.spice \
+	SIGNOFF_DIR=build/vco-startup/$(CORNER) $(PYTHON) -m bench.vco --startup
 
 # the logic bench: the logic around a behavioural PLL, and its reset test in Icarus
 logic:

@@ -32,13 +32,18 @@ REFERENCE_LEVELS = (2, 4)
 REFERENCE_WINDOWS = 4
 RIPPLE_BINS = 64
 
-# start-up: the enable edge of the start-up deck, and the frequency read over sliding windows
+# start-up deck, run by make vco-startup and not by the blocks bench
 ENABLE = 1e-9
 STARTUP_TOLERANCE = 10e-6
 STARTUP_WINDOW = 20e-9
 STARTUP_STEP = 5e-9
 STARTUP_FINAL = 50e-9
 STARTUP_STILL = 3e-6
+GATE_TOLERANCE = 0.05e-3
+GATE_WINDOW = 10e-9
+
+# the last window's end is the last time point that a run needs
+RUN_MARGIN = 0.1e-9
 
 
 class TableError(ValueError):
@@ -263,6 +268,38 @@ def startup_time(time, difference, enable=ENABLE, tolerance=STARTUP_TOLERANCE, w
     return float(centres[outside[-1] + 1] - enable)
 
 
+def bypass_opening(time, lateb, vdd, enable=ENABLE):
+    """Time from enable at which the start-up bypass opens, as its gate drive falls through vdd/2."""
+    falls = waves.crossings(time, lateb, vdd / 2, "fall")
+    falls = falls[falls > enable]
+    if falls.size == 0:
+        raise TableError("the start-up bypass does not open in the record")
+    return float(falls[0] - enable)
+
+
+def gate_settling(time, gate, diode, opened, enable=ENABLE, tolerance=GATE_TOLERANCE, window=GATE_WINDOW):
+    """Time from enable from which the filtered tail gate stays within tolerance of the diode to the end of the record.
+
+    The difference is averaged over whole windows after the bypass opens, which removes the
+    gate's ripple at twice the carrier. A gate outside the tolerance in the last window has
+    not settled, and fails."""
+    time, gate, diode = (np.asarray(wave, dtype=float) for wave in (time, gate, diode))
+    if not (time.shape == gate.shape == diode.shape) or time.size < 2:
+        raise TableError("the gate, the diode and the time need equal lengths of two or more points")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(diode))):
+        raise TableError("the gate or the diode holds a value that is not a number")
+    start = enable + opened
+    starts = np.arange(start, time[-1] - window * (1 - 1e-9), window)
+    if not time[0] <= start or starts.size == 0:
+        raise TableError(f"the bypass opens at {start:g} s, with no whole window of the record after it")
+    means = np.array([average(time, gate - diode, first, first + window) for first in starts])
+    outside = np.flatnonzero(np.abs(means) > tolerance)
+    if outside.size and outside[-1] == means.size - 1:
+        raise TableError(f"the gate stands {1e6 * means[-1]:.0f} uV from the diode at the end of the record")
+    settled = starts[outside[-1] + 1] if outside.size else start
+    return float(settled - enable), float(means[-1])
+
+
 def schedule():
     """Band sources for one run, and the window in which each band is measured."""
     windows, edges = [], []
@@ -324,12 +361,27 @@ def read_level(path, windows):
 
 
 def startup(folder):
-    """Start-up time of the oscillator from enable, its control through the filter."""
-    raw_path = Path(folder) / "vco_startup.raw"
+    """Start-up time of the oscillator from enable, its control through the filter, and the tail gate's hold."""
+    folder = Path(folder).resolve()
     spice.run(spice.compose(STARTUP_DECK.read_text()), folder, "vco_startup")
+    return startup_figures(folder / "vco_startup.raw")
+
+
+def startup_figures(raw_path):
     raw = spice.read_raw(raw_path)
+    time = raw["time"]
     tankp, tankn = _vector(raw, "v(tankp)", raw_path), _vector(raw, "v(tankn)", raw_path)
-    return startup_time(raw["time"], tankp - tankn)
+    gate, diode = _vector(raw, "v(xvco.gate)", raw_path), _vector(raw, "v(ibias_vco)", raw_path)
+    vdd = float(np.median(_vector(raw, "v(vddvco)", raw_path)))
+    opened = bypass_opening(time, _vector(raw, "v(xvco.lateb)", raw_path), vdd)
+    settled, offset = gate_settling(time, gate, diode, opened)
+    return {
+        "vco_startup_ns": 1e9 * startup_time(time, tankp - tankn),
+        "vco_bypass_open_ns": 1e9 * opened,
+        "vco_gate_settle_ns": 1e9 * settled,
+        "vco_gate_hold_ns": 1e9 * (time[-1] - ENABLE - settled),
+        "vco_gate_offset_uv": 1e6 * offset,
+    }
 
 
 def measure(folder):
@@ -340,7 +392,7 @@ def measure(folder):
     sources, windows, stop = schedule()
     (folder / "schedule.spice").write_text(sources)
     reference = windows[:REFERENCE_WINDOWS]
-    params = {"tstop": f"{stop + 1e-9:.6g}", "tideal": f"{reference[-1][2] + 1e-9:.6g}",
+    params = {"tstop": f"{stop + RUN_MARGIN:.6g}", "tideal": f"{reference[-1][2] + RUN_MARGIN:.6g}",
               "reference1": REFERENCE_LEVELS[0], "reference2": REFERENCE_LEVELS[1]}
     text = spice.compose(DECK.read_text(), params=params, includes=[folder / "schedule.spice"])
     printed = spice.run(text, folder, "vco")
@@ -388,9 +440,11 @@ def measure(folder):
         "tank_cm_v": float(np.mean([row["cm"] for row in rows])),
         "vco_ripple_mv": 1e3 * max(row["ripple"] for row in rows),
         "vco_ripple_shift_ppm": 1e6 * max(abs(shift) for shift in shifts),
-        "vco_startup_ns": 1e9 * startup(folder),
     }
 
 
 if __name__ == "__main__":
-    sys.exit(run("vco", measure, (spice.SpiceError, TableError, waves.WaveError)))
+    failures = (spice.SpiceError, TableError, waves.WaveError)
+    if sys.argv[1:] == ["--startup"]:
+        sys.exit(run("vco_startup", startup, failures))
+    sys.exit(run("vco", measure, failures))

@@ -49,7 +49,7 @@ cwadcn outn 0 20f
 .tran 10p {tstop} 0 {tmax}
 
 .control
-save v(tankp) v(tankn) v(vctrl) v(pump)
+save v(tankp) v(tankn) v(vctrl) v(pump) v(vddvco) v(ibias_vco) v(xvco.gate) v(xvco.lateb)
 run
 write vco_startup.raw
 .endc

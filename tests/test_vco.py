@@ -255,3 +255,74 @@ def test_startup_that_stops_near_the_end_fails():
     difference = np.where((time > 1.10e-6) & (time < 1.13e-6), 0.0, difference)
     with pytest.raises(vco.TableError):
         vco.startup_time(time, difference)
+
+
+def approaching_gate(offset=1e-3, tau=100e-9, drift=0.0, opened=400e-9, stop=1.2e-6, points=24000):
+    """A flat diode and a gate offset from it when the bypass opens, decaying with tau and drifting (V/s)."""
+    time = np.linspace(0, stop, points)
+    diode = np.full_like(time, 0.87)
+    late = np.clip(time - vco.ENABLE - opened, 0, None)
+    # ripple at twice a 2.4 GHz carrier, larger than the tolerance, which the windows average out
+    ripple = 0.2e-3 * np.sin(2 * np.pi * 4.8e9 * time)
+    gate = diode + offset * np.exp(-late / tau) + drift * late + ripple
+    return time, gate, diode
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_gate_settles_where_its_offset_falls_inside_from_either_side(offset):
+    # 1 mV falls to 0.05 mV after 100 ns ln 20 = 300 ns
+    time, gate, diode = approaching_gate(offset=offset)
+    settled, last = vco.gate_settling(time, gate, diode, 400e-9)
+    assert settled == pytest.approx(400e-9 + 300e-9, abs=10e-9)
+    assert abs(last) < 1e-6
+
+
+def test_gate_settling_scales_with_the_time_constant():
+    time, gate, diode = approaching_gate(tau=50e-9)
+    settled, _ = vco.gate_settling(time, gate, diode, 400e-9)
+    assert settled == pytest.approx(400e-9 + 150e-9, abs=10e-9)
+
+
+def test_gate_inside_when_the_bypass_opens_is_settled_at_once():
+    time, gate, diode = approaching_gate(offset=0.0)
+    settled, _ = vco.gate_settling(time, gate, diode, 400e-9)
+    assert settled == pytest.approx(400e-9)
+
+
+def test_gate_that_drifts_out_before_the_end_fails():
+    # 0.1 mV/us carries it outside 500 ns after the bypass opens
+    time, gate, diode = approaching_gate(offset=0.0, drift=100.0)
+    with pytest.raises(vco.TableError):
+        vco.gate_settling(time, gate, diode, 400e-9)
+
+
+def test_gate_settling_of_a_bad_record_fails():
+    time, gate, diode = approaching_gate()
+    with pytest.raises(vco.TableError):
+        vco.gate_settling(time, gate[:-1], diode, 400e-9)
+    with pytest.raises(vco.TableError):
+        vco.gate_settling(time, gate, diode, 1.195e-6)
+    gate[100] = np.nan
+    with pytest.raises(vco.TableError):
+        vco.gate_settling(time, gate, diode, 400e-9)
+
+
+def test_bypass_opens_on_the_falling_edge_after_enable():
+    time = np.linspace(0, 1e-6, 10001)
+    # high from enable, low from 1 ns + 350 ns, with a glitch low before enable
+    lateb = np.where(time < 1e-9 + 350e-9, 1.8, 0.0)
+    lateb[(time > 0.2e-9) & (time < 0.5e-9)] = 0.0
+    assert vco.bypass_opening(time, lateb, 1.8) == pytest.approx(350e-9, abs=0.2e-9)
+    with pytest.raises(vco.TableError):
+        vco.bypass_opening(time, 1.8 - lateb, 1.8)
+
+
+def test_startup_record_without_the_gate_fails(tmp_path):
+    names = ["time", "v(tankp)", "v(tankn)", "v(vddvco)", "v(ibias_vco)", "v(xvco.lateb)"]
+    lines = ["Title: start-up", f"No. Variables: {len(names)}", "No. Points: 2", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines += ["Values:", "0\t0\n\t0\n\t0\n\t1.8\n\t0.87\n\t1.8", "1\t1e-9\n\t0\n\t0\n\t1.8\n\t0.87\n\t1.8"]
+    path = tmp_path / "vco_startup.raw"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(vco.TableError, match="xvco.gate"):
+        vco.startup_figures(path)
