@@ -8,15 +8,15 @@ xp2 tankn tankp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 a
 
 * tail mirror
 * The diode and the tail share one 24/1 finger and one unit of degeneration, so the
-* ratio of 30 holds over corners.
+* ratio of 24 holds over corners. At 3 ma the tank's swing put 9.4 mv of even-harmonic
+* ripple on vctrl at ff, and 2.4 ma holds it under 8 mv.
 xdiode ibias ibias dsrc vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 100 ua from the bias block
-xtail tail gate tsrc vss sky130_fd_pr__nfet_01v8 w=720 l=1 nf=30 ad=104.4 as=111.36 pd=728.7 ps=777.28 $ 3 ma, long and degenerated against its own flicker noise
-xrd1 dsrc dsrc1 vss sky130_fd_pr__res_high_po_5p73 l=2 $ five units in series, 930 ohm
+xtail tail gate tsrc vss sky130_fd_pr__nfet_01v8 w=576 l=1 nf=24 ad=83.52 as=90.48 pd=583.0 ps=631.6 $ 2.4 ma, long and degenerated against its own flicker noise
+xrd1 dsrc dsrc1 vss sky130_fd_pr__res_high_po_5p73 l=2 $ four units in series, 744 ohm
 xrd2 dsrc1 dsrc2 vss sky130_fd_pr__res_high_po_5p73 l=2
 xrd3 dsrc2 dsrc3 vss sky130_fd_pr__res_high_po_5p73 l=2
-xrd4 dsrc3 dsrc4 vss sky130_fd_pr__res_high_po_5p73 l=2
-xrd5 dsrc4 vss vss sky130_fd_pr__res_high_po_5p73 l=2
-xrt1 tsrc vss vss sky130_fd_pr__res_high_po_5p73 l=2 $ six units in parallel, 31 ohm, 90 mv at 3 ma
+xrd4 dsrc3 vss vss sky130_fd_pr__res_high_po_5p73 l=2
+xrt1 tsrc vss vss sky130_fd_pr__res_high_po_5p73 l=2 $ six units in parallel, 31 ohm, 74 mv at 2.4 ma
 xrt2 tsrc vss vss sky130_fd_pr__res_high_po_5p73 l=2
 xrt3 tsrc vss vss sky130_fd_pr__res_high_po_5p73 l=2
 xrt4 tsrc vss vss sky130_fd_pr__res_high_po_5p73 l=2
@@ -84,7 +84,11 @@ xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pf
 xclow vlow vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * fixed capacitor
-xfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=25.88 l=25.88 $ 1.36 pf, puts band 0 at 2.62 ghz at the window's top
+* The fixed capacitance is split into one capacitor from each side to vss, which holds the
+* tank's common mode at twice the carrier near 15 mv instead of 50 mv. That common mode
+* mixed in the varactors with the ripple on vctrl and moved the frequency by up to 180 ppm.
+xfixp tankp vss sky130_fd_pr__cap_mim_m3_1 w=36.81 l=36.81 $ 2.75 pf a side, 1.38 pf across the tank, puts band 0 at 2.62 ghz at the window's top
+xfixn tankn vss sky130_fd_pr__cap_mim_m3_1 w=36.81 l=36.81
 
 * band bank
 * An off bit is held at vdd through its resistors and an on bit at 0 v, so the
