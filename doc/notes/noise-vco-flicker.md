@@ -6,4 +6,4 @@ White noise alone gives -122.6 dBc/Hz at 1 MHz at tt, of which the tail device c
 
 Any of these would act on the cause: a diode of several times the area at a lower mirror ratio (ten fingers at 1 mA cost 1.8 mW and, by arithmetic, cut the diode's share by about 10 dB), a gate filter with its corner well below the loop bandwidth with a switch that bypasses its resistor during start-up, or a longer tail and diode, whose flicker falls with the gate area. A lower pushing (less change of frequency for a change of tail current) would help every flicker source at once.
 
-The oscillator now has the gate filter with a start-up bypass, a tail and diode of 1 um with source degeneration, and a capacitor on the tail node. Its design and figures are in the note on the oscillator's phase noise.
+The oscillator now has the gate filter with a start-up bypass, a tail and diode of 1 um with source degeneration, and a capacitor on the tail node. Its figures at every corner are in the note on the oscillator's phase noise and jitter at the corners.
