@@ -4,7 +4,7 @@ kemfracsyn lock-time loop
 .param vdd=1.8
 .param fref=100e6
 .param vref=0.9 vsearch=1.16 vlow=0.35 vhigh=1.45
-.param r1=19.5k c1=180p c2=6p r3=35k c3=1.5p cvctrl=1.09p
+.param r1=19.5k c1=180p c2=6p r3=7.1k c3=7.5p
 .param rhold=300 rgear=220
 .param gearratio=9 mismatch=0 gearmismatch=0
 .param treset=200p trefclk=100p
@@ -100,13 +100,14 @@ dlow 0 pump clamp
 
 * filter
 * Gear shorts the two thirds of R1 next to C1, and hold ties vctrl and the
-* R1-C1 node to the selected preset.
+* R1-C1 node to the selected preset. c3 is all the capacitance on vctrl,
+* the oscillator's included, as the filter bench measures it.
 cfilter2 pump 0 {c2}
 rfilter1a pump r1mid {r1/3}
 rfilter1b r1mid zero {2*r1/3}
 cfilter1 zero 0 {c1}
 rfilter3 pump vctrl {r3}
-cfilter3 vctrl 0 {c3+cvctrl}
+cfilter3 vctrl 0 {c3}
 sgear r1mid zero gear 0 gearswitch
 sholdzero zero vpre hold 0 holdswitch
 sholdvctrl vctrl vpre hold 0 holdswitch

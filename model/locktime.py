@@ -33,9 +33,6 @@ TARGETS = (2.34e9, 2.40e9, 2.46e9)
 # targets this far either side of a band's frequency at vsearch, outside the race's 0.15% resolution
 PRESET_OFFSET = 0.002
 
-# nominal filter capacitors: no block bench prints them at the corner
-C1, C2, C3 = 180e-12, 6e-12, 1.5e-12
-
 # lock criteria
 FREQUENCY_TOLERANCE = 1e-6
 PHASE_TOLERANCE = 20e-12
@@ -104,7 +101,9 @@ class Corner:
     gear_mismatch: float
     r1: float
     r3: float
-    cvctrl: float
+    c1: float
+    c2: float
+    c3: float
     vref: float
     vsearch: float
     rhold: float
@@ -115,8 +114,8 @@ class Corner:
 
     def params(self):
         values = {"vdd": self.vdd, "vref": self.vref, "vsearch": self.vsearch, "vlow": self.vlow,
-                  "vhigh": self.vhigh, "r1": self.r1, "c1": C1, "c2": C2, "r3": self.r3, "c3": C3,
-                  "cvctrl": self.cvctrl, "rhold": self.rhold, "rgear": self.rgear,
+                  "vhigh": self.vhigh, "r1": self.r1, "c1": self.c1, "c2": self.c2, "r3": self.r3,
+                  "c3": self.c3, "rhold": self.rhold, "rgear": self.rgear,
                   "gearratio": self.gear_ratio, "mismatch": self.mismatch,
                   "gearmismatch": self.gear_mismatch, "treset": self.treset, "trefclk": self.trefclk}
         values |= {f"icp{code}": current for code, current in enumerate(self.currents)}
@@ -160,8 +159,9 @@ def corner(figures, table, vdd):
     gear_mismatch = -_figure(figures, "cp_gear_mismatch_pct") / 100
 
     # hold settles a swing across the window to 1 mV through C1
+    c1 = _figure(figures, "lf_c1_pf") * 1e-12
     settle = _figure(figures, "lf_hold_settle_ns") * 1e-9
-    rhold = settle / math.log((high - low) / 1e-3) / C1
+    rhold = settle / math.log((high - low) / 1e-3) / c1
 
     vref = _figure(figures, "bias_vref_v")
     return Corner(
@@ -170,7 +170,7 @@ def corner(figures, table, vdd):
               min(float(np.max(table[band][0])) for band in range(BANDS))),
         gear_ratio=math.sqrt(ratio_low * ratio_high), mismatch=mismatch, gear_mismatch=gear_mismatch,
         r1=_figure(figures, "lf_r1_kohm") * 1e3, r3=_figure(figures, "lf_r3_kohm") * 1e3,
-        cvctrl=_figure(figures, "vctrl_cap_ff") * 1e-15, vref=vref,
+        c1=c1, c2=_figure(figures, "lf_c2_pf") * 1e-12, c3=_figure(figures, "lf_c3_pf") * 1e-12, vref=vref,
         vsearch=vref + _figure(figures, "bias_vsearch_offset_v"), rhold=rhold,
         rgear=_figure(figures, "lf_gear_ohm"),
         treset=_figure(figures, "pfd_reset_ps") * 1e-12, trefclk=_figure(figures, "pfd_refclk_delay_ps") * 1e-12,
@@ -227,13 +227,14 @@ def deck(corner, logic, tstop, steps=STEPS):
 
 # logic
 
-RESET_NAMES = {"gear": "RESET_GEAR", "settle": "RESET_SETTLE", "skip_limit": "RESET_SKIP", "mask": "RESET_MASK"}
+RESET_NAMES = {"hold": "RESET_HOLD", "gear": "RESET_GEAR", "settle": "RESET_SETTLE", "skip_limit": "RESET_SKIP",
+               "mask": "RESET_MASK"}
 
 
 def logic_variant(skip=False, recal=True, **resets):
     """A logic library whose registers reset to other values, built from a copy of rtl/.
 
-    resets maps gear, settle, skip_limit and mask to register values. skip
+    resets maps hold, gear, settle, skip_limit and mask to register values. skip
     and recal set the control register's skip and auto-recalibration bits
     that the wrapper writes with enable."""
     control = 1 | (recal << 1) | (skip << 2)
@@ -565,13 +566,7 @@ NAMES = ("low", "middle", "high", "below_preset", "above_preset")
 
 
 def measure(folder, figures):
-    """Lock figures of the corner from the blocks run in folder and its printed figures.
-
-    lock_time_us is the longest of the five cold starts, and relock_time_us
-    the time from the word of 2.46 GHz, written in lock at 2.34 GHz, to lock.
-    lock_flag_early counts the six lockings whose flag rose before the output
-    was within tolerance for good, and lock_unsettled those whose output had
-    not settled by the end of its record, which then stand at their span."""
+    """Lock figures of the corner from the blocks run in folder and its printed figures."""
     folder = Path(folder)
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -581,12 +576,32 @@ def measure(folder, figures):
     loop = corner(figures, table, vdd)
     runs = lock_runs(table, vdd)
     results, cpu = run_all(folder / "locktime", loop, runs)
+    return summary(runs, results) | {"lock_cpu_s": cpu}
 
+
+def summary(runs, results):
+    """The corner's figures from the runs of lock_runs and their segments' results.
+
+    lock_time_us is the longest of the five cold starts, and relock_time_us
+    the time from the word of 2.46 GHz, written in lock at 2.34 GHz, to lock.
+    lock_flag_early counts the six lockings whose flag rose before the output
+    was within tolerance for good, and lock_unsettled those whose output had
+    not settled by the end of its record, which then stand at their span."""
+    if len(runs) != len(NAMES) or len(results) != len(NAMES):
+        raise LockError(f"{len(results)} lock runs, {len(NAMES)} needed")
+    if [len(segments) for segments in results] != [2] + [1] * (len(NAMES) - 1):
+        raise LockError("the first run must relock once and the others lock once")
     cold = {name: segments[0] for name, segments in zip(NAMES, results)}
     relock = results[0][1]
-    _, slowest = worst(cold)
     everything = list(cold.values()) + [relock]
-    return {
+    keys = ("lock_time", "flag", "gear_end", "unsettled", "lost", "failed", "target")
+    if any(key not in result for result in everything for key in keys):
+        raise LockError("a lock run's result is incomplete")
+    if not all(math.isfinite(result["lock_time"]) for result in everything):
+        raise LockError("a lock time is not a number")
+    _, slowest = worst(cold)
+
+    found = {
         "lock_time_us": slowest["lock_time"] * 1e6,
         "lock_time_target_ghz": slowest["target"] / 1e9,
         "lock_flag_early": flags_early(everything),
@@ -596,10 +611,14 @@ def measure(folder, figures):
         "lock_cal_failed_runs": sum(result["failed"] for result in everything),
         "relock_time_us": relock["lock_time"] * 1e6,
         "lock_preset_band": int(runs[3].label[4:-1]),
-        "lock_cpu_s": cpu,
-    } | {f"lock_time_{name}_us": result["lock_time"] * 1e6 for name, result in cold.items()} \
-      | {f"lock_flag_{name}_us": result["flag"] * 1e6 for name, result in cold.items()
-         if math.isfinite(result["flag"])}
+    }
+    for name, result in (cold | {"relock": relock}).items():
+        if name in cold:
+            found[f"lock_time_{name}_us"] = result["lock_time"] * 1e6
+        for key in ("flag", "gear_end"):
+            if math.isfinite(result[key]):
+                found[f"lock_{key}_{name}_us"] = result[key] * 1e6
+    return found
 
 
 def from_folder(folder):
@@ -619,8 +638,11 @@ def main(argv=None):
     parser.add_argument("blocks", nargs="?", help="folder of a blocks run at one corner")
     parser.add_argument("--build", action="store_true", help="only compile the models into build/")
     parser.add_argument("--only", help="run only the target with this label")
+    parser.add_argument("--relock", action="store_true",
+                        help="run every target as the blocks bench does, the first going on to 2.46 GHz")
     parser.add_argument("--steps", type=int, default=STEPS)
     parser.add_argument("--length", type=float, default=RUN_LENGTH)
+    parser.add_argument("--hold", type=int, help="hold time register, in reference cycles")
     parser.add_argument("--gear", type=int, help="gear length register, in 16 reference cycles")
     parser.add_argument("--settle", type=int, help="settling time register, in 16 reference cycles")
     parser.add_argument("--no-recal", action="store_true", help="leave auto-recalibration off")
@@ -633,6 +655,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if not arguments.build and not arguments.blocks:
         parser.error("give a blocks folder, or --build")
+    if arguments.relock and (arguments.only or arguments.step is not None):
+        parser.error("--relock runs every target, without --only or --step")
     if arguments.build:
         try:
             build()
@@ -646,15 +670,19 @@ def main(argv=None):
         loop = replace(loop, mismatch=arguments.mismatch / 100, gear_mismatch=-arguments.mismatch / 100)
     if arguments.gear_mismatch is not None:
         loop = replace(loop, gear_mismatch=-arguments.gear_mismatch / 100)
-    runs = [Run(label, target, arguments.length) for label, target in targets(table, vdd)
-            if not arguments.only or label == arguments.only]
+    if arguments.relock:
+        runs = lock_runs(table, vdd, arguments.length, arguments.length)
+    else:
+        runs = [Run(label, target, arguments.length) for label, target in targets(table, vdd)
+                if not arguments.only or label == arguments.only]
     if arguments.step is not None:
         stepped = [(arguments.length, run.target * (1 + arguments.step / 100)) for run in runs]
         runs = [Run(run.label, run.target, arguments.length + 2 * STEP_LENGTH,
                     (stepped_word, (arguments.length + STEP_LENGTH, run.target)))
                 for run, stepped_word in zip(runs, stepped)]
     folder = Path(arguments.out or ROOT / "build" / "model" / "locktime")
-    resets = {key: value for key, value in (("gear", arguments.gear), ("settle", arguments.settle),
+    resets = {key: value for key, value in (("hold", arguments.hold), ("gear", arguments.gear),
+                                            ("settle", arguments.settle),
                                             ("skip_limit", arguments.skip_limit)) if value is not None}
     skip = arguments.step is not None
     try:
@@ -665,8 +693,8 @@ def main(argv=None):
         print(f"lock runs failed: {failure}", file=sys.stderr)
         return 1
     for run, segments in zip(runs, results):
-        for result in segments:
-            print(f"{run.label:>8} {run.target / 1e9:.5f} GHz  lock {result['lock_time'] * 1e6:7.3f} us"
+        for index, result in enumerate(segments):
+            print(f"{run.label if index == 0 else 'next':>8} {result['target'] / 1e9:.5f} GHz  lock {result['lock_time'] * 1e6:7.3f} us"
                   f"{' unsettled' if result['unsettled'] else ''}{' lost' if result['lost'] else ''}"
                   f"{' failed' if result['failed'] else ''}  flag {result['flag'] * 1e6:7.3f} us"
                   f"  pump {result['pump'] * 1e6:6.3f} us  gear end {result['gear_end'] * 1e6:6.3f} us"

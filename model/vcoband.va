@@ -15,7 +15,7 @@ module vcoband(vctrl, band3, band2, band1, band0, en, outp, outn, clk);
     parameter real phase0 = 0.0;
     parameter real sharpness = 6.0;
     parameter real steps = 2;
-    parameter real guard = 1e-15;
+    parameter real guard = 100e-15;
 
     // each band's frequency as a cubic in vctrl - vcentre (Hz)
     parameter real band0_c0 = 2.4e9, band0_c1 = 50e6, band0_c2 = 0.0, band0_c3 = 0.0;
@@ -81,9 +81,11 @@ module vcoband(vctrl, band3, band2, band1, band0, en, outp, outn, clk);
         V(clk) <+ 0.5 * vdd * running * (1 + tanh(sharpness * wave));
 
         // Each step ends just past the next half-cycle crossing of clk, so a
-        // threshold bridge sees every edge within the guard time. A guard much
-        // shorter than 1 fs lets a falling vctrl end the step just short of the
-        // crossing, and the simulator then climbs back from a tiny step.
+        // threshold bridge sees every edge within the guard time. The guard
+        // leaves clk about 8 mV past the threshold, well clear of the 0.9 mV
+        // that the simulator's relative tolerance allows on the node. With
+        // 1 fs a step cut short just after an edge could read clk back across
+        // the threshold, and the divider counted an extra edge.
         crossing = (floor(2 * phase) + 1) / 2;
         if (running > 1e-3)
             $bound_step(min(1 / (steps * frequency), (crossing - phase) / frequency + guard));

@@ -56,12 +56,12 @@ module registers #(
     localparam logic [5:0] ADDR_MASK     = 6'h0c;
     localparam logic [1:0] PAGE_PUMP     = 2'b01;
 
-    // provisional until the loop model sets them
-    localparam logic [7:0] RESET_HOLD   = 8'd64;
-    localparam logic [7:0] RESET_GEAR   = 8'd32;
-    localparam logic [7:0] RESET_SETTLE = 8'd36;
-    localparam logic [7:0] RESET_SKIP   = 8'd24;
-    localparam logic [7:0] RESET_MASK   = 8'd32;
+    // sequence settings from the lock model
+    localparam logic [7:0] RESET_HOLD   = 8'd50;
+    localparam logic [7:0] RESET_GEAR   = 8'd56;
+    localparam logic [7:0] RESET_SETTLE = 8'd26;
+    localparam logic [7:0] RESET_SKIP   = 8'd22;
+    localparam logic [7:0] RESET_MASK   = 8'd58;
 
     logic [4:0]  nint_staged;
     logic [7:0]  f0_staged, f1_staged, f2_staged;

@@ -227,7 +227,8 @@ def figures():
     values = {f"cp_current_code{code}_ua": 20 * 4 ** (code / 15) for code in range(16)}
     values |= {"cp_gear_ratio_min": 8.0, "cp_gear_ratio_max": 8.5, "cp_mismatch_pct": 1.0,
                "cp_gear_mismatch_pct": 4.0, "lf_hold_settle_ns": 400.0, "lf_r1_kohm": 19.5,
-               "lf_r3_kohm": 35.0, "vctrl_cap_ff": 1000.0, "bias_vref_v": 0.9,
+               "lf_r3_kohm": 7.1, "lf_c1_pf": 180.0, "lf_c2_pf": 6.0, "lf_c3_pf": 7.5,
+               "bias_vref_v": 0.9,
                "bias_vsearch_offset_v": 0.26, "lf_gear_ohm": 200.0, "bias_ibias_cp_ua": 10.0,
                "pfd_reset_ps": 200.0, "pfd_refclk_delay_ps": 100.0}
     return values
@@ -242,11 +243,12 @@ def test_corner_takes_the_bench_figures():
     # 400 ns to settle a 1.1 V swing to 1 mV through the 180 pF of C1
     assert loop.rhold == pytest.approx(400e-9 / math.log(1.1e3) / 180e-12)
     assert loop.r1 == pytest.approx(19.5e3) and loop.rgear == pytest.approx(200.0)
+    assert loop.c1 == pytest.approx(180e-12) and loop.c3 == pytest.approx(7.5e-12)
     params = loop.params()
     assert params["icp15"] == pytest.approx(80e-6) and params["treset"] == pytest.approx(200e-12)
 
 
-@pytest.mark.parametrize("missing", ["cp_gear_mismatch_pct", "lf_hold_settle_ns", "cp_current_code7_ua"])
+@pytest.mark.parametrize("missing", ["cp_gear_mismatch_pct", "lf_hold_settle_ns", "cp_current_code7_ua", "lf_c3_pf"])
 def test_corner_fails_on_a_missing_figure(missing):
     values = figures()
     del values[missing]
@@ -357,9 +359,9 @@ write vcoband.raw
         assert 1 / np.mean(np.diff(inside)) == pytest.approx(expected, rel=1e-5)
 
     # after the first edge, where en lets the clock go, a time point lands just past every
-    # crossing, within the guard at the clock's slope
+    # crossing, at least 2 mV beyond the threshold and within the guard at the clock's slope
     above = clk[np.searchsorted(time, edges[1:])]
-    assert np.all(above >= supply / 2) and np.max(above) < supply / 2 + 2e-4
+    assert np.all(above >= supply / 2 + 2e-3) and np.max(above) < supply / 2 + 2e-2
 
 
 # a whole segment from waveforms
@@ -427,3 +429,56 @@ def test_segment_fails_without_a_pump_enable():
     vectors["pumpen"] = np.zeros_like(vectors["time"])
     with pytest.raises(locktime.LockError):
         locktime.segment(vectors, VDD, 0.0, vectors["time"][-1], 2.40e9)
+
+
+# figures of a corner
+
+def results_of(times, relock=15e-6, flag=19e-6):
+    """Segment results with the given cold lock times, the first run relocking in relock."""
+    def result(lock, target):
+        return {"lock_time": lock, "flag": flag, "gear_end": 11e-6, "unsettled": 0, "lost": 0, "failed": 0,
+                "target": target}
+    targets = (2.34e9, 2.40e9, 2.46e9, 2.39e9, 2.41e9)
+    found = [[result(lock, target)] for lock, target in zip(times, targets)]
+    found[0].append(result(relock, 2.46e9))
+    return found
+
+
+def test_summary_gives_the_worst_cold_start_and_the_relock():
+    runs = locktime.lock_runs(linear_table(), VDD)
+    found = locktime.summary(runs, results_of([14e-6, 17.5e-6, 15e-6, 12e-6, 16e-6], relock=13.25e-6))
+    assert found["lock_time_us"] == pytest.approx(17.5)
+    assert found["lock_time_target_ghz"] == pytest.approx(2.40)
+    assert found["relock_time_us"] == pytest.approx(13.25)
+    assert found["lock_time_below_preset_us"] == pytest.approx(12.0)
+    assert found["lock_flag_relock_us"] == pytest.approx(19.0)
+    assert found["lock_gear_end_high_us"] == pytest.approx(11.0)
+    assert found["lock_flag_early"] == 0 and found["lock_preset_band"] == 10
+
+
+def test_summary_counts_early_flags_in_either_order():
+    runs = locktime.lock_runs(linear_table(), VDD)
+    # the relock and the last cold start settle after the flag
+    early = results_of([14e-6, 12e-6, 15e-6, 13e-6, 19.5e-6], relock=19.25e-6)
+    assert locktime.summary(runs, early)["lock_flag_early"] == 2
+    assert locktime.summary(runs, early)["lock_time_us"] == pytest.approx(19.5)
+    swapped = results_of([19.5e-6, 12e-6, 15e-6, 13e-6, 14e-6], relock=12e-6)
+    assert locktime.summary(runs, swapped)["lock_flag_early"] == 1
+    assert locktime.summary(runs, swapped)["lock_time_us"] == pytest.approx(19.5)
+    assert locktime.summary(runs, swapped)["relock_time_us"] == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("change", ["no_relock", "short", "no_flag", "nan"])
+def test_summary_refuses_missing_results(change):
+    runs = locktime.lock_runs(linear_table(), VDD)
+    results = results_of([14e-6, 17.5e-6, 15e-6, 12e-6, 16e-6])
+    if change == "no_relock":
+        results[0].pop()
+    elif change == "short":
+        results.pop()
+    elif change == "no_flag":
+        del results[0][1]["flag"]
+    else:
+        results[2][0]["lock_time"] = math.nan
+    with pytest.raises(locktime.LockError):
+        locktime.summary(runs, results)

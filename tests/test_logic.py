@@ -137,15 +137,15 @@ def test_settings_place_the_edge_and_failure_targets():
     assert vco.frequency(table, 15, low) < float(values["edge_low_ratio"]) * 1e8 < vco.frequency(table, 15, vsearch)
     assert float(values["fail_high_scale"]) * vco.frequency(table, 0, high) == pytest.approx(2.46e9 * 0.993)
     assert float(values["fail_low_scale"]) * vco.frequency(table, 15, low) == pytest.approx(2.34e9 * 1.007)
-    assert float(values["skip_below"]) == pytest.approx(0.95 * 24 / 256)
-    assert float(values["skip_above"]) == pytest.approx(1.05 * 24 / 256)
+    assert float(values["skip_below"]) == pytest.approx(0.95 * 22 / 256)
+    assert float(values["skip_above"]) == pytest.approx(1.05 * 22 / 256)
     assert float(values["clock_to_q"]) == logic.CLOCK_TO_Q
     fast = dict(item.split("=", 1) for item in logic.settings(table, "pattern_2460", "table.txt"))
     assert float(fast["clock_to_q"]) == logic.CLOCK_TO_Q_FAST < logic.CLOCK_TO_Q
 
 
 def test_skip_limit_follows_the_register_reset():
-    assert logic.skip_limit() == 24 / 256
+    assert logic.skip_limit() == 22 / 256
 
 
 # settling of the harness's loop
