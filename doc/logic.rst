@@ -85,7 +85,7 @@ Every output except lock is a flop output.
 Registers
 ---------
 
-Addresses not listed read 0. Values marked provisional are set from the architecture's arithmetic and the logic bench, and stay provisional until the loop model sets them.
+Addresses not listed read 0. The reset values of the sequence's timing registers come from the lock model and the filter bench (see Sequence settings).
 
 .. list-table::
    :header-rows: 1
@@ -138,28 +138,28 @@ Addresses not listed read 0. Values marked provisional are set from the architec
    * - 0x08
      - HOLD_TIME
      - 7:0
-     - 64
-     - refclk cycles that hold is given to settle at each preset (640 ns)
+     - 50
+     - refclk cycles that hold is given to settle at each preset (500 ns)
    * - 0x09
      - GEAR_LENGTH
      - 7:0
-     - 32, provisional
-     - gear length in units of 16 refclk cycles (5.12 µs)
+     - 56
+     - gear length in units of 16 refclk cycles (8.96 µs)
    * - 0x0a
      - SETTLE_TIME
      - 7:0
-     - 36, provisional
-     - wait after gear before lock detection starts, units of 16 refclk cycles (5.76 µs)
+     - 26
+     - wait after gear before lock detection starts, units of 16 refclk cycles (4.16 µs)
    * - 0x0b
      - SKIP_LIMIT
      - 7:0
-     - 24, provisional
-     - largest step that skip covers, in 1/256 of the ratio (0.094, 0.39% of 24)
+     - 22
+     - largest step that skip covers, in 1/256 of the ratio (0.086, 0.37% of 23.4)
    * - 0x0c
      - SLIP_MASK
      - 7:0
-     - 32, provisional
-     - time the slip check is masked after a skipped step, units of 16 refclk cycles (5.12 µs)
+     - 58
+     - time the slip check is masked after a skipped step, units of 16 refclk cycles (9.28 µs)
    * - 0x10 to 0x1f
      - PUMP_TABLE
      - 3:0
@@ -168,7 +168,7 @@ Addresses not listed read 0. Values marked provisional are set from the architec
 
 The pump table's reset values come from ``rtl/pump_table.svh``, which ``python3 -m model.pumptable`` writes from a blocks run. The registers include it, so it is the only copy.
 
-The hold time is set from the filter bench's hold settling to 1 mV across the matched window, 473 ns at the worst corner of the first landing against its 500 ns row. 640 ns leaves 35% over the measured figure and 28% over the row, to cover a preset source that settles slower than the bench's and the band switch during the search.
+The hold time is the filter bench's hold settling row (lf_hold_settle, 1 mV across the matched window from power-up and after every change of preset) at its 500 ns limit, so a filter that meets its row has settled when the search starts. The schematic blocks runs of this landing measured 298, 388 and 197 ns at tt, ss and ff, which leaves 29% at ss.
 
 Sequence
 --------
@@ -178,6 +178,73 @@ Setting enable raises bias_en and waits 1 µs. vco_en then rises with hold on at
 The divider's restart is released on a refclk edge while hold is still on and the pump is off. One cycle later hold falls and pump_en and gear rise, also on a refclk edge. Gear lasts GEAR_LENGTH and ends on a refclk edge. Lock detection starts SETTLE_TIME later. The flag rises after two consecutive windows of 128 refclk cycles whose divider counts are exactly 128, so at the earliest 2.56 µs after the settling time.
 
 The pump waits that one cycle because the detector holds UP from the first reference edge seen while the divider is held until the first divider edge, which comes 31 VCO periods after the release. Enabled on the release edge itself, the pump would source for about 13 ns at gear current. Enabled one cycle later, it sees only the first divider edge's lag of about 7 VCO periods (2.9 ns) behind the reference, which is a true phase error that gear removes. The loop model sees this, because it runs this RTL.
+
+Sequence settings
+-----------------
+
+The timing registers reset to values set from the lock model (``python3 -m model.locktime``), which runs this RTL in ngspice around a behavioural loop whose detector, pump, filter, presets and banded oscillator come from the block benches of one corner. The model takes the pump's mismatch in normal mode and in gear at the bench's size, with the signs that make the step at gear's end largest.
+
+.. list-table:: A cold start with the reset values (model)
+   :header-rows: 1
+
+   * - Event
+     - After bias_en
+   * - vco_en, hold at vsearch
+     - 1.00 µs
+   * - pump_en and gear
+     - 4.84 µs
+   * - gear ends
+     - 13.80 µs
+   * - lock detection starts
+     - 17.96 µs
+   * - lock flag, earliest
+     - 20.53 µs
+
+A search that ends at band 0 or 15 runs the edge race and holds once more, which moves every event from the pump on by 1.17 µs. A new word in lock skips the bias wait, and the pump starts 3.92 µs after the new word.
+
+Gear keeps the loop's slow mode at (R1/3)·C1 instead of R1·C1, and the frequency error carries across the change of mode, so gear lasts until the output is within a few ppm at the slow corner. The change of mode then moves the lock point by the pump's change of mismatch across the detector's reset pulse (30 to 40 ps at ss in the model), and the normal loop takes 3 to 5 µs to settle it. The settling time places the flag after the 20 µs that the lock time row allows, so a loop that meets that row never raises an early flag. The skip limit keeps a lagging divider edge within 3.4 ns of the reference edge after a skipped step up at ss, so divclk stays 1 ns clear of the count capture, and the slip mask lasts until the edge is back within 1 ns. The sweeps behind these values are kept with the design notes on the sequence settings.
+
+.. list-table:: Lock model at each corner, block figures from the schematic blocks runs of this landing (``signoff sim signoff/kemfracsyn.toml blocks``), times after bias_en or after the new word
+   :header-rows: 1
+
+   * - Corner
+     - 2.34 GHz
+     - 2.40 GHz
+     - 2.46 GHz
+     - Below a preset
+     - Above a preset
+     - Relock to 2.46 GHz
+     - Early flags
+     - CPU of the six runs
+   * - tt
+     - 15.95 µs
+     - 15.87 µs
+     - **18.02 µs**
+     - 16.56 µs (band 7)
+     - 17.12 µs
+     - 17.23 µs
+     - 0 of 6
+     - 157 s
+   * - ss
+     - 17.62 µs
+     - 18.38 µs
+     - 17.59 µs
+     - **19.03 µs** (band 3)
+     - 18.38 µs
+     - 18.07 µs
+     - 0 of 6
+     - 149 s
+   * - ff
+     - 17.20 µs
+     - 15.75 µs
+     - 16.02 µs
+     - **18.09 µs** (band 12)
+     - 17.63 µs
+     - 16.65 µs
+     - 0 of 6
+     - 152 s
+
+The worst cold start at each corner (in bold) is the lock_time row's figure. The targets below and above a preset lie 0.2% either side of the band whose frequency at vsearch is nearest 2.40 GHz. At ff the search for 2.34 GHz ends at band 15 and runs the edge race. Late in a run the corrected error wanders by 1 to 3 ps over a microsecond, which is 1 to 3 ppm in the lock time's 1 µs frequency average, so a target's lock time can move by about 1.5 µs with a small change of any block figure. The worst case at ss lies 0.97 µs below the row's 20 µs.
 
 Band search
 -----------
@@ -260,31 +327,31 @@ Each case prints its checks, and ``failures`` counts those that fail. The Icarus
      - Result
    * - cold_2340, cold_2400, cold_2460
      - enable to lock at 2.34, 2.40, 2.46 GHz: bias 1 µs before the VCO, hold within 1 mV at every race, band against the table, release on one edge, lock within 25 µs, lock not before settling, final frequency within 1 ppm, status
-     - bands 10, 7, 5; lock at 18.82 µs after reset; loop settled at 13.26, 16.58, 12.71 µs
+     - bands 10, 7, 5; lock at 20.79 µs after reset; loop settled at 17.03, 14.78, 17.04 µs
    * - edge_high, edge_low
      - targets that need the extra race at band 0 and 15, and pass it
-     - bands 0 and 15; lock at 20.13 µs; settled at 18.42 and 19.50 µs
+     - bands 0 and 15; lock at 21.96 µs; settled at 17.96 and 17.84 µs
    * - fail_high, fail_low
      - table scaled so that band 0 at 1.45 V misses 2.46 GHz, and band 15 at 0.35 V misses 2.34 GHz, by 0.7%: cal_failed alone, five races, parked at band 0 preset 3 and band 15 preset 2, no race in the next 28 µs, no lock
      - all pass
    * - stopped_reference
      - reference stopped for 3 µs in lock: pin falls within 150 ns and stays low, loss_of_lock set, search reruns, relock
-     - pin falls after 91 ns; relock at 47.1 µs
+     - pin falls after 91 ns; relock at 49.07 µs
    * - integer_step
      - 23.99 to 24.01 in lock with skip: the divclk side sees only the two words, no search, lock held, loss_of_lock clear, final frequency
      - all pass
    * - whole_range
      - 23.4 to 24.6 in lock with skip set: the search reruns and the loop relocks
-     - relock at 47.6 µs
+     - relock at 49.59 µs
    * - skip_below, skip_above
      - steps of 0.95 and 1.05 times SKIP_LIMIT with skip: the first keeps band and lock, the second reruns the search
      - all pass
    * - loss_recalibrate, loss_hold
      - the oscillator pushed 3% off for 400 ns in lock: the flag falls, loss_of_lock is set, the search reruns only with auto_recal, relock
-     - relock at 46.6 and 31.6 µs
+     - relock at 48.02 and 31.03 µs
    * - override
      - BAND with override set to the band that the search finds at 2.40 GHz: no race, that band at pump enable, lock, status
-     - band 7; lock at 15.99 µs
+     - band 7; lock at 17.96 µs
    * - registers
      - ID, read back of every writable register, the pump table's reset entry against icp, icp following a table write, an unused address reading 0
      - all pass
@@ -295,11 +362,11 @@ Each case prints its checks, and ``failures`` counts those that fail. The Icarus
      - outputs X or Z after reset, in Icarus
      - 0
 
-The run reports failures = 0 over 113 checks and unknown_outputs = 0. It took 35 s of CPU on one core, about 28 s of which build the harness. The planted fault tests/faults/logic_nint_transfer.patch (a write of NINT also transfers the word), applied to a copy of the tree, gave failures = 4: the integer_step case saw the word 24.99, a search and a drop of lock, and the whole_range case saw the word 24.4.
+The run reports failures = 0 over 113 checks and unknown_outputs = 0. It took 30 s of CPU on one core. The planted fault tests/faults/logic_nint_transfer.patch (a write of NINT also transfers the word), applied to a copy of the tree, gave failures = 4: the integer_step case saw the word 24.99, a search and a drop of lock, and the whole_range case saw the word 24.4.
 
 Limits of the bench
 -------------------
 
-The loop is behavioural and at tt only: the pump is ideal and matched in gear, and the detector has no dead zone or reset pulse. The settling figures above are the harness's own, not the lock time of the specification, which the loop model gives. The gear length and settling time were chosen so that the flag follows the harness's settling at every target it runs.
+The loop is behavioural and at tt only: the pump is ideal and matched in gear, and the detector has no dead zone or reset pulse. The settling figures above are the harness's own, not the lock time of the specification, which the loop model gives. The gear length and settling time come from the loop model, and the bench checks that the flag follows its own loop's settling at every target it runs.
 
 Capturing the Gray count on the rising refclk edge gave no false slip in the pattern cases, because the count changes 1.4 VCO periods and a flop delay after the divider edge, and the divider edge came no earlier than 0.73 ns before the reference. The falling-edge capture is kept for the margin that it gives, and that variant is not used as the planted fault.

@@ -1,51 +1,63 @@
 # Sequence settings from the lock model
 
-The gear length, settling time, skip limit and slip mask were set from runs of the lock model (model/lockloop.cir with the logic's RTL) at ss, the corner with the slowest loop. Every run took the block figures of one ss run of bench blocks (schematic), except the pump's mismatch in gear. The pump bench printed 0.54% in normal mode and 40.4% in gear, and the gear figure is being brought within the pump's own 2% row. The runs therefore kept 0.54% in normal mode and took 2% in gear, UP strong in normal mode and weak in gear, which gives the largest step at gear's end that the row allows. A second sweep took 2% in both modes. Auto-recalibration was off, so that a false loss of lock could not restart the search in the middle of a run. The runs lasted 28 µs from reset (22 µs before the step in the step runs), and a lock time is the one defined in model/locktime.py. They were started with `python3 -m model.locktime FOLDER --gear-mismatch 2 --no-recal --gear N --settle 36 --length 28e-6` (`--mismatch 2` for the second sweep).
+The hold time, gear length, settling time, skip limit and slip mask were set from runs of the lock model (model/lockloop.cir with the logic's RTL), after the false oscillator edges of the first runs had been removed (see the note on the lock runs' oscillator edges). Each corner's runs took the block figures of one schematic run of bench blocks at that corner on this branch. The pump's mismatch was taken as the bench printed it, UP strong in normal mode and weak in gear:
+
+| Corner | Normal mode | Gear | Detector reset | lf_hold_settle |
+|---|---|---|---|---|
+| tt | 0.13% | 1.41% | 489 ps | 298 ns |
+| ss | 0.52% | 2.95% | 614 ps | 388 ns |
+| ff | 0.24% | 1.11% | 394 ps | 197 ns |
+
+The gear figure at ss is over the pump's own 2% row. The sweeps were run with `python3 -m model.locktime FOLDER --relock --hold 50 --gear N --settle S`, which runs the five cold starts and the relock as the blocks bench does, and a lock time is the one defined in model/locktime.py.
+
+## Hold time
+
+The hold time is the lf_hold_settle row's limit, 50 cycles (500 ns), 29% over the 388 ns measured at ss. It was 64 cycles, set from the first landing's 473 ns. Hold is applied twice before the pump starts, so this saves 0.28 µs.
 
 ## Gear length
 
-Lock time after enable at ss, by gear length (units of 160 ns):
+Worst lock time of the six lockings after enable or after the new word, hold 50:
 
-| Gear | Gear (µs) | 2.34 GHz | 2.40 GHz | 2.46 GHz | 2.40 GHz, 2% in both modes |
-|---|---|---|---|---|---|
-| 24 | 3.84 | | | | not settled by 27.9 µs |
-| 32 | 5.12 | 20.84 µs | not settled by 27.9 µs | 15.92 µs | |
-| 40 | 6.40 | 18.81 µs | not settled by 27.9 µs | 15.79 µs | 24.76 µs |
-| 48 | 7.68 | 16.83 µs | 25.69 µs | 15.86 µs | 22.47 µs |
-| 56 | 8.96 | 17.12 µs | 23.53 µs | 16.90 µs | 20.37 µs |
-| 64 | 10.24 | 19.02 µs | 21.81 µs | 17.27 µs | 23.67 µs |
-| 72 | 11.52 | | | | 21.98 µs |
+| Gear | Gear (µs) | tt | ss | ff |
+|---|---|---|---|---|
+| 40 | 6.40 | 16.06 µs | 2 of 6 not settled by 21.85 µs | |
+| 48 | 7.68 | 17.46 µs | 2 of 6 not settled by 21.85 µs | 16.67 µs |
+| 52 | 8.32 | | 19.62 µs | |
+| 56 | 8.96 | 18.12 µs | 19.06 µs | 19.45 µs |
+| 60 | 9.60 | | 19.61 µs | |
 
-The pump is enabled 5.12 µs after enable in every run. The targets either side of band 4's preset (2.3837 and 2.3933 GHz) are left out, because in almost every run the reference watchdog tripped in gear, in settling or after lock, and the search started again or the flag fell.
+In gear the slow mode decays with (R1/3)·C1, 1.5 µs at ss, and in normal mode with R1·C1, 4.5 µs at ss. The frequency error carries across the change of mode, so the loop gains by staying in gear until the output is within a few ppm. At gear's end the lock point also moves, because the pump's mismatch across the detector's reset pulse changes with the mode. This step was 10 to 20 ps at tt and ff and 30 to 40 ps at ss, and the normal loop took 3 to 5 µs to settle it. With no mismatch in either mode, one run at ss (2.34 GHz, gear 56) locked 0.48 µs sooner.
 
-Gear acquires slowly at ss because the release leaves up to 0.7% of frequency error (half a band step of control at 64 MHz/V), and the loop slips about three reference cycles before it pulls in. At 2.40 GHz the corrected error is still about 350 ps from its final value 4 µs after the pump is enabled. Whatever is left when gear ends, together with the step that the pump's mismatch makes at gear's end, decays with the normal loop's slow time constant (about 3.8 µs at ss). At 1 ppm that tail must be below about 4 ps. A short gear hands a large tail to the slow loop, and a long gear spends time that the tail no longer needs.
+At ff the loop had settled in gear by about 11.5 µs, so a longer gear only delays lock there, while at ss 48 was too short. 56 gives the lowest worst case over the three corners. Late in a run the corrected error wanders by 1 to 3 ps over a microsecond, which is 1 to 3 ppm in the 1 µs frequency average, so the last crossing of 1 ppm comes at a time that the run alone decides. This moves a target's lock time by up to 1.5 µs between neighbouring settings. The worst case at ff with gear 56 (19.45 µs, 2.412 GHz) comes from such a wander 4.5 µs after gear's end.
 
-The 2.40 GHz figures move by up to 3 µs between neighbouring gear lengths. Late in each run the corrected error wanders by 1 to 2 ps over a microsecond, as it did in the first loop's settling runs, which is about 1 ppm on the 1 µs average, so the last excursion past 1 ppm comes at a time that the run alone decides. 56 (8.96 µs) gives the lowest worst case over the two sweeps.
+A boost of the pump current by 1.6 or 2 times for 1.6 to 3.6 µs after gear's end, put into the deck by hand at ss (2.404 GHz, gear 56), gave 17.57, 18.06 and 18.29 µs in three runs and no settling by the record's end in a fourth, against 19.06 µs without it. The boost's own end moved the lock point by about 2 ps, so it was not built.
 
 ## Settling time
 
-With settling time S, the flag rose 2.57 µs after gear's end plus S at every target, because detection takes its base count and two windows of 128 cycles. The slowest run with gear 56 settled 9.45 µs after gear ended, so S must be 6.88 µs or more. 50 (8.00 µs) leaves 1.1 µs of margin and puts the flag at 24.65 µs after enable at ss.
+Detection takes its base count and two windows of 128 cycles, 2.57 µs after the settling time. With gear 56 and a settling time of 26 (4.16 µs) the flag rises 20.53 µs after enable, after the 20 µs that the lock time row allows, so a run that meets that row cannot raise its flag early. A relock skips the 1 µs bias wait but waits for the word's transfer, and its flag rises 19.61 µs after the new word.
 
 ## Skip limit and slip mask
 
-A run locked at 2.34 GHz with skip set and the skip limit at its largest stepped the word up by a share of the ratio at 22 µs and back at 32 µs (gear 56, 2% in both modes). In lock the divider edge lay between -0.47 and +0.64 ns of the reference edge.
+Runs locked at 2.34 GHz at ss (gear 56) with skip set and the skip limit raised stepped the word up by a share of the ratio at 22 µs and back at 32 µs. In lock before the step the divider edge lay between -0.47 and +0.64 ns of the reference edge.
 
 | Step | Peak divider edge, up | Peak divider edge, back | Last beyond 1 ns, up | Last beyond 1 ns, back |
 |---|---|---|---|---|
-| 0.3% | 2.13 ns | 2.11 ns | 8.44 µs | 5.20 µs |
-| 0.5% | 3.23 ns | 3.17 ns | 7.31 µs | 7.38 µs |
+| 0.367% | +3.31 ns | -3.03 ns | 9.11 µs | 8.60 µs |
+| 0.4% | +3.50 ns | -3.33 ns | 9.17 µs | 7.98 µs |
+| 0.5% | +4.27 ns | -3.95 ns | 9.58 µs | 8.74 µs |
 
-The count is captured on the falling refclk edge, 5 ns after the compared edges, and divclk follows the divider edge by about 0.6 ns. Keeping divclk at least 1 ns clear of the capture edge bounds the divider edge at 3.4 ns, which the 0.5% step meets. A limit of 29 (0.113 of the ratio, 0.48% at 23.4) is therefore set. The slip mask covers the time until the divider edge is back within 1 ns of the reference edge at that step, 7.38 µs, so 47 (7.52 µs) is set. Both step runs flagged a loss of lock after the step back, while the divider edge stayed more than 1 ns clear of the capture edge. In the 0.5% run every window of 128 reference cycles held exactly 128 divider edges, and the run's divclk and refclk edges, put through the watchdog's toggle and synchronizer by hand, give eight divclk edges without a change of the toggle at 39.46 µs, 10 ns before the flag fell. In lock divclk sits within about 1 ns of the refclk edge that flips the toggle, so a divclk cycle often holds two toggles or none, and eight such cycles in a row trip the watchdog on a running reference.
+The count is captured on the falling refclk edge, 5 ns after the compared edges, and divclk follows the divider edge by about 0.6 ns. Keeping divclk at least 1 ns clear of the capture bounds a lagging divider edge at 3.4 ns. A leading edge meets the capture half a cycle earlier and has more room. A limit of 22 (0.086 of the ratio, 0.367% at 23.4) keeps the lagging peak at 3.31 ns. The slip mask covers the time until the divider edge is back within 1 ns after the step up, 9.11 µs, so 58 (9.28 µs) is set. None of these runs lost lock. The skip runs took 46 to 48 s of CPU each.
 
 ## Result
 
-| Register | Provisional | From the model |
+| Register | Before | From the model |
 |---|---|---|
+| hold time | 64 (640 ns) | 50 (500 ns) |
 | gear length | 32 (5.12 µs) | 56 (8.96 µs) |
-| settling time | 36 (5.76 µs) | 50 (8.00 µs) |
-| skip limit | 24 (0.094 of the ratio) | 29 (0.113 of the ratio) |
-| slip mask | 32 (5.12 µs) | 47 (7.52 µs) |
+| settling time | 36 (5.76 µs) | 26 (4.16 µs) |
+| skip limit | 24 (0.094 of the ratio) | 22 (0.086 of the ratio) |
+| slip mask | 32 (5.12 µs) | 58 (9.28 µs) |
 
-These settings do not fit bias, search, gear and settling in 16 µs at ss. With the pump within its row, the output settles 16.9 to 23.5 µs after enable at ss, and the lock time row stays unmet there. At tt (block figures of an earlier tt run of bench blocks, the same pump assumption, gear 56) the three targets settle 16.25 to 17.00 µs after enable. The targets at band 8's preset were again spoilt by the watchdog. The acquisition would be shortened by a finer preset of vctrl after the band search, so that gear starts with less frequency error, or by switching part of R3 with R1 in gear, which keeps the phase margin in gear. Neither has been simulated.
+A sweep of one gear length at one corner (six lockings) took 121 to 153 s of CPU.
 
-The gear sweeps took 3 to 3.3 CPU minutes a gear length (five runs of 28 µs), and the step runs 1 CPU minute each.
+The blocks bench then ran at each corner with these reset values, and its figures are in the logic reference under Sequence settings. Its runs at tt differ from the sweep's run with the same settings by up to 1.57 µs for one target (2.34 GHz, 15.95 against 17.52 µs). The sweep reads the block figures as printed, to six digits, and the bench uses them unrounded, so a change of a few parts in a million in the loop moves a lock time by as much as the wander does. The worst case at ss lies 0.97 µs below the row's 20 µs, a margin of the same size.
