@@ -6,4 +6,4 @@ The banded oscillator ends each time step 1 fs past the crossing of its clock ou
 
 The guard is now 100 fs, which leaves the clock about 8 mV past the threshold at the end of every step. The edges then reach the bridges 100 fs late, the same on every edge, and the lock time does not see it. The same run had no false edge, acquired in gear within about 1.5 µs, and took 35% fewer time points. A test of the banded oscillator holds every sampled edge at least 2 mV past the threshold.
 
-The behavioural loop's own oscillator (model/vco.va) keeps a guard of 50 as and has not been checked for the same fault.
+The behavioural loop's own oscillator (model/vco.va) keeps a guard of 50 as. In a 5 µs run of that loop (`python3 -m model.behavioural --tstop 5e-6`) the clock sample at every crossing lay within 1 mV of the threshold, but none of its 12,146 edges was false. That loop has no logic events to cut its steps short.
