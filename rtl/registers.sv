@@ -56,7 +56,8 @@ module registers #(
     localparam logic [5:0] ADDR_MASK     = 6'h0c;
     localparam logic [1:0] PAGE_PUMP     = 2'b01;
 
-    // sequence settings from the lock model
+    // Hold lasts the limit of the filter's settling row (500 ns), and the
+    // other settings come from the lock model at the three corners.
     localparam logic [7:0] RESET_HOLD   = 8'd50;
     localparam logic [7:0] RESET_GEAR   = 8'd56;
     localparam logic [7:0] RESET_SETTLE = 8'd26;
