@@ -53,14 +53,16 @@ xno out gno xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xnd dump gnk xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gear branch, eight times the normal current
+* its switches are pairs of fingers of the replica's own width, as the mirrors are, because at the
+* window's top they work in triode and share in setting the current
 xnsg xsg nb vss vss sky130_fd_pr__nfet_01v8 w=236 l=1 nf=236 ad=34.22 as=34.22 pd=304.4 ps=304.4 $ 236 fingers of 1/1: the short fingers carry less than a quarter of a 2/2 finger
 xpsg ysg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=472 l=0.5 nf=236 ad=68.44 as=68.44 pd=540.4 ps=540.4 $ 236 fingers of 2/0.5
-xpge xpg geb ysg vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gear and enable in one switch, cutting the fingers off at their drains while gear is low
-xnge xng ge xsg vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpog out gpog xpg vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ sized for 640 uA at code 15
-xpdg dump gpdg xpg vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xnog out gnog xng vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xndg dump gnkg xng vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpge xpg geb ysg vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ gear and enable in one switch, cutting the fingers off at their drains while gear is low
+xnge xng ge xsg vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xpog out gpog xpg vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ sized for 640 uA at code 15
+xpdg dump gpdg xpg vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xnog out gnog xng vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xndg dump gnkg xng vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * switch drivers
 * a buffer for each switch gate, so the detector sees four equal small loads
@@ -121,8 +123,8 @@ xrnsg rxsg nb vss vss sky130_fd_pr__nfet_01v8 w=118 l=1 nf=118 ad=17.11 as=17.11
 * near the window's top the tail leaves saturation and the lvt pair runs in weak inversion, where it
 * still has the gain that the loop needs
 xat at pa vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ 6 fingers on pa, 8 uA at code 7
-xai1 am rep at vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for common mode up to vdd - 0.35 V
-xai2 vbp out at vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xai1 am rep at vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.74 ps=50.74 $ lvt, and wide for a low gate voltage: with out at vdd - 0.35 V in gear at ss the tail was left with about 30 mV at w=8
+xai2 vbp out at vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.74 ps=50.74
 xam1 am am vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 xam2 vbp am vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcc vbp rep sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ miller capacitor across the replica source, 0.2 pF
@@ -131,7 +133,11 @@ xcc vbp rep sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ miller capacitor across the r
 * it runs six times the replica amplifier's current: dump must stay within a few mV of out while it
 * carries the difference between the main source and sink, because the source drains turn any
 * difference between out and dump into charge
+* in gear it runs four times that: dump then carries nine times the pulse current, and at 1.5 kohm of
+* output resistance the follower let dump sit 35 mV above out at -0.85 ns
 xft ft pa vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 40 fingers on pa, 52 uA at code 7
+xftg ftg pa vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38 $ 120 more fingers in gear
+xftge ft geb ftg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfi1 fm out ft ft sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ lvt in its own well, at l=1 because a shorter pair offset dump through its drain voltage
 xfi2 dump dump ft ft sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 xfm1 fm fm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low enough gate voltage for the pair to stay saturated with out at 0.35 V

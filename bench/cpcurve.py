@@ -20,8 +20,11 @@ DIVIDER_RISE = 62.5e-12
 # the sweep starts inside the fitted span and takes -1.5 ns last, because gear needs more than ten
 # cycles to recover from its dump excursion there
 LATENESS_NS = (-0.85, -0.4, -0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2, 0.4, 0.85, 1.5, -1.5)
-SETTLING_CYCLES = 6
-CYCLES_PER_POINT = 2
+
+# gear comes within 0.1 fC of its last cycle by the 11th at ss, and normal mode by the 3rd
+SETTLING_CYCLES = 12
+CYCLES_PER_POINT = 3
+CYCLES_PER_NEAR_POINT = 2
 STEP_NS = 0.1
 
 # forced time points after each edge, because the adaptive step alone misplaces the charge by 0.03 fC
@@ -38,19 +41,20 @@ class CurveError(ValueError):
     pass
 
 
-def schedule(points=None, settling=None, repeat=None):
+def schedule(points=None, settling=None, repeat=None, near=None):
     """Lateness of every reference cycle in ns.
 
     The first point is held while the pump settles. A point further than STEP_NS from the one
-    before it gets repeat cycles, and a nearer one a single cycle."""
+    before it gets repeat cycles, and a nearer one near cycles."""
     points = [float(point) for point in (LATENESS_NS if points is None else points)]
     settling = SETTLING_CYCLES if settling is None else settling
     repeat = CYCLES_PER_POINT if repeat is None else repeat
-    if not points or settling < 1 or repeat < 1:
+    near = CYCLES_PER_NEAR_POINT if near is None else near
+    if not points or settling < 1 or repeat < 1 or near < 1:
         raise CurveError("a sweep needs a point, a settling cycle and a cycle a point")
     cycles = [points[0]] * settling
     for before, point in zip(points, points[1:]):
-        cycles += [point] * (repeat if abs(point - before) > STEP_NS + 1e-9 else 1)
+        cycles += [point] * (repeat if abs(point - before) > STEP_NS + 1e-9 else near)
     return cycles
 
 

@@ -1,7 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from bench import cpcurve
+from model import linear, spur
 
 LATENESS = np.array([-1.5, -0.85, -0.4, -0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2, 0.4, 0.85, 1.5])
 
@@ -93,11 +96,16 @@ def test_missing_file_or_mode_fails(tmp_path):
 
 
 def test_schedule_holds_far_points_longer():
-    cycles = cpcurve.schedule(points=(-0.85, -0.4, -0.35, 0.5), settling=3, repeat=2)
+    cycles = cpcurve.schedule(points=(-0.85, -0.4, -0.35, 0.5), settling=3, repeat=2, near=1)
     assert cycles == [-0.85] * 3 + [-0.4] * 2 + [-0.35] + [0.5] * 2
     assert cpcurve.measured_cycles(cycles, settling=3) == [2, 4, 5, 7]
+    cycles = cpcurve.schedule(points=(-0.85, -0.4, -0.35), settling=2, repeat=3, near=2)
+    assert cycles == [-0.85] * 2 + [-0.4] * 3 + [-0.35] * 2
+    assert cpcurve.measured_cycles(cycles, settling=2) == [1, 4, 6]
     with pytest.raises(cpcurve.CurveError):
         cpcurve.schedule(points=(), settling=3, repeat=2)
+    with pytest.raises(cpcurve.CurveError):
+        cpcurve.schedule(points=(0.0, 0.05), settling=3, repeat=2, near=0)
 
 
 def test_divider_edges_follow_the_schedule():
@@ -140,3 +148,20 @@ def test_cycle_outside_the_record_fails():
         cpcurve.cycle_charges(time, reference, divider, current, [0])
     with pytest.raises(cpcurve.CurveError):
         cpcurve.cycle_charges(time, reference, divider, current, [5])
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def worst_spur_dbc(path):
+    curve = spur.read_curve(path)
+    loops = [linear.Loop(icp=curve.slope(), n=fraction.ratio) for fraction in spur.FRACTIONS]
+    return float(spur.dbc(spur.worst(spur.sweep(curve, spur.FRACTIONS, loops)).level))
+
+
+def test_first_landing_curve_prices_well_above_the_spur_limit():
+    assert worst_spur_dbc(CASES / "cp_curve_first.csv") > -35
+
+
+def test_present_curve_prices_below_the_spur_limit():
+    assert worst_spur_dbc(CASES / "cp_curve_fin12.csv") < -40
