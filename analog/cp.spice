@@ -123,7 +123,7 @@ xrnsg rxsg nb vss vss sky130_fd_pr__nfet_01v8 w=118 l=1 nf=118 ad=17.11 as=17.11
 * near the window's top the tail leaves saturation and the lvt pair runs in weak inversion, where it
 * still has the gain that the loop needs
 xat at pa vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ 6 fingers on pa, 8 uA at code 7
-xai1 am rep at vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.74 ps=50.74 $ lvt, and wide for a low gate voltage: with out at vdd - 0.35 V in gear at ss the tail was left with about 30 mV at w=8
+xai1 am rep at vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.74 ps=50.74 $ lvt and wide for a low gate voltage, because at w=8 the tail was left about 30 mV with out at vdd - 0.35 V in gear at ss
 xai2 vbp out at vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.74 ps=50.74
 xam1 am am vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 xam2 vbp am vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -133,8 +133,9 @@ xcc vbp rep sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ miller capacitor across the r
 * it runs six times the replica amplifier's current: dump must stay within a few mV of out while it
 * carries the difference between the main source and sink, because the source drains turn any
 * difference between out and dump into charge
-* in gear it runs four times that: dump then carries nine times the pulse current, and at 1.5 kohm of
-* output resistance the follower let dump sit 35 mV above out at -0.85 ns
+* in gear its tail runs at four times its normal current, because dump then carries nine times the
+* pulse current and the follower's 1.5 kohm let dump sit 35 mV above out at -0.85 ns. Nine times
+* bent the charge against phase further
 xft ft pa vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 40 fingers on pa, 52 uA at code 7
 xftg ftg pa vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38 $ 120 more fingers in gear
 xftge ft geb ftg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -75,7 +75,7 @@ xrd3n rd3 rd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xrd3p rd3 rd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrd4n rst rd3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast fall into four nand inputs
 xrd4p rst rd3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrc1 vss rd1 vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ gate load: 420 ps of overlap at ff, where the pump needs 410 ps at ss
+xrc1 vss rd1 vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ gate load: 423 ps of overlap at ff, just above the 410 ps that the pump's switches need at ss
 xrc2 vss rd2 vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.899 as=0.899 pd=6.78 ps=6.78
 xrc3 vss rd3 vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.5 ad=0.899 as=0.899 pd=6.78 ps=6.78
 
