@@ -26,7 +26,7 @@ After a step of 0.45 ns between points, the normal charge at ss was off by 0.25,
 
 The bench therefore holds the first point for 12 cycles, a point more than 0.1 ns from the one before it for 3 cycles, and a nearer point for 2. That is 42 cycles a mode. The earlier schedule of 6 settling cycles and 2 and 1 cycles a point read 0.077 fC at tt on fin11, where the settled curve gives 0.052 fC.
 
-The curve costs 142 s of CPU at tt, 172 s at ss and 184 s at ff for both modes, against 90 s that was aimed for. A shorter sweep could only come from fewer cycles, which the figures above do not allow.
+The curve costs 142 s of CPU at tt, 172 s at ss and 184 s at ff for both modes, against 90 s that was aimed for. At tt a largest step of 100 ps instead of 50 ps saved nothing (155 s) and moved the bends by up to 0.015 fC, and a forced grid of 20 ps instead of 12 ps saved 8% and moved the normal bend by 0.009 fC, so neither is used. A shorter sweep could only come from fewer cycles, which the figures above do not allow.
 
 ## Attempts
 
