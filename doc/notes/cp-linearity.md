@@ -46,7 +46,7 @@ The first landing took the reset from the output inverters straight into a nand,
 
 The worst of ten samples is the static phase error over the ten fixed-seed mismatch samples at tt of the detector-and-pump bench with the filter. For fin11 and earlier it was run with 0.3 pF on vctrl, and for fin12 with the oscillator's 7.1 pF.
 
-The a1 to fin11 curves came from an earlier form of the curve bench, with 15 or 17 points (±0.02 and ±0.6 ns among them), 6 settling cycles and the pump enabled at 6 ns, so their bends and spurs are not directly comparable with those of the present bench. The three gear attempts were run with 14 settling cycles and the pump enabled at 6 ns, and the first and fin12 curves with the present bench.
+The a1 to fin11 curves came from an earlier form of the curve bench, with 15 or 17 points (±0.02 and ±0.6 ns among them), 6 settling cycles and the pump enabled at 6 ns, so their bends and spurs are not directly comparable with those of the present bench. The first, gear and fin12 curves come from the present bench.
 
 | File | Netlist | Bench |
 |---|---|---|
@@ -56,23 +56,25 @@ The a1 to fin11 curves came from an earlier form of the curve bench, with 15 or 
 | cp_curve_s1.csv | s1 | earlier curve bench, 15 points |
 | cp_curve_fin9.csv | fin9 | earlier curve bench, 15 points |
 | cp_curve_fin11.csv | fin11 | earlier curve bench, 15 points |
-| cp_curve_gear1.csv | fin11 with the follower at four times in gear | 14 settling cycles |
-| cp_curve_gear2.csv | fin11 with the follower at nine times in gear | 14 settling cycles |
-| cp_curve_gear3.csv | gear2 with 7.2 pF on dump | 14 settling cycles |
+| cp_curve_gear1.csv | fin11 with the follower at four times in gear | present curve bench |
+| cp_curve_gear2.csv | fin11 with the follower at nine times in gear | present curve bench |
+| cp_curve_gear3.csv | gear2 with 7.2 pF on dump | present curve bench |
 | cp_curve_fin12.csv | present circuit | present curve bench |
 
 ## Gear
 
 Single pulses in gear at the curve bench's load (fin11, tt, code 5) showed where the bend comes from. The charge of the switch that is on for the overlap alone, which should not depend on the lateness, was 8.7 fC larger at -0.85 ns than at 0, and 1.6 fC larger at +0.2 ns. Dump sat 35 mV above out at -0.85 ns, 3.5 mV at -0.2 ns, -5 mV at 0 and -14 mV at +0.2 ns, because the follower must carry the average of the net pulse current (23 uA at -0.85 ns) and its output resistance was about 1.5 kohm. Within the cycle dump also rose by about 100 mV while one pulse ran alone, from 225 fC into 1.8 pF. The source and sink drains sit at dump's level until their out switch turns on, so both offsets become charge at out.
 
-| Gear attempt | Change | Normal bend tt | Gear bend tt |
-|---|---|---|---|
-| before | fin11 | 0.052 | 1.33 |
-| 1 | follower tail at four times in gear (120 more fingers on pa, switched by gear) | 0.051 | 0.83 |
-| 2 | follower tail at nine times in gear | 0.052 | 2.22 |
-| 3 | as 2, with dump raised from 1.8 to 7.2 pF | 0.038 | 2.17 |
+Each attempt was first read with the curve bench of the time (14 settling cycles, the pump enabled at 6 ns) and read again with the present bench once its settling was fixed. The first reads ranked the attempts wrongly, because the follower's current changed how slowly gear recovered from enable. All are on fin11 at tt.
 
-The first attempt cut the dump offset at -0.85 ns to about 1 mV in the single pulse runs and the overlap-only charge error from 8.7 to 4.7 fC. The second and third attempts made the bend worse, although the offset was smaller, so the remaining bend does not come from the follower's static offset alone. The excursion of dump within the cycle is left, and a larger dump capacitor slows its recovery more than it reduces the step. The first attempt is kept. With the gear matching changes the gear bend of fin12 is 0.65 fC at tt, 1.50 fC at ss and 1.03 fC at ff, and the row cp_gear_linearity stays unmet.
+| Gear attempt | Change | Gear bend, first read | Normal bend, present bench | Gear bend, present bench | Spur of the normal curve (dBc) |
+|---|---|---|---|---|---|
+| before | fin11 | 1.33 | 0.052 | 1.32 | - |
+| 1 | follower tail at four times in gear (120 more fingers on pa, switched by gear) | 0.83 | 0.053 | 0.76 | -58.5 |
+| 2 | follower tail at nine times in gear | 2.22 | 0.053 | 0.68 | -58.6 |
+| 3 | as 2, with dump raised from 1.8 to 7.2 pF | 2.17 | 0.038 | 0.49 | -63.4 |
+
+The first attempt cut the dump offset at -0.85 ns to about 1 mV in the single pulse runs and the overlap-only charge error from 8.7 to 4.7 fC. The stronger follower and the larger dump capacitor each took off part of what was left, which points at dump's excursion within the cycle as the remaining cause, but none came near 0.1 fC. fin12 keeps the first attempt, because the third was found best only on the present bench and its corner, crossing and mismatch runs have not been made. With the gear matching changes the gear bend of fin12 is 0.65 fC at tt, 1.50 fC at ss and 1.03 fC at ff, and the row cp_gear_linearity stays unmet.
 
 ## Reset overlap
 
@@ -88,7 +90,7 @@ The pump's switches are taken as settled when the currents of the up and down sw
 
 With res and cap low at ss, or high at ff, the detector's figures do not change. The row pfd_reset takes the slowest normal settling, 410 ps at ss, as its minimum (415 ps). Gear needs 476 ps at ss, which the overlap at ff does not reach, although ff's own switches settle in 273 ps. A minimum set by gear would need, by the slopes of the gate loads measured here, an overlap of about 800 ps at ss and -40 C.
 
-The maximum (900 ps) comes from the jitter budget, which gives the pump and the reference 4e-5 rad² at tt. The pump's .noise at code 7 at tt, gated by its duty (the overlap plus half the mean lateness over the modulator's pattern, over the period) and taken through the architecture's nominal loop (40 uA, 50 MHz/V, N of 24.6), gives 2.0e-5 rad² at 523 ps and 3.25e-5 rad² at 800 ps, and reaches 3.95e-5 rad² near 940 ps. Note that the noise budget's blocks run at tt read the pump's term 1.8 times higher than this at the first landing's 198 ps, with the pump of that time and the loop at its own lock point. If that ratio held, the limit would fall to about 570 ps, below the overlap at ss. The blocks run with the present overlap must settle which figure holds.
+The maximum (750 ps) comes from the jitter budget, which gives the pump and the reference 4e-5 rad² at tt. The blocks bench at tt on fin12 (`signoff sim signoff/kemfracsyn.toml blocks --corner tt`) gave the pump 2.60e-5 rad² and the reference 5.5e-7 rad² at 525 ps of overlap, a duty of 6.37% at 2.46 GHz. The pump's own .noise at code 7 at tt, gated by its duty and taken through the architecture's nominal loop (40 uA, 50 MHz/V, N of 24.6), gives 1.99e-5 rad² at 523 ps, 2.91e-5 rad² at 730 ps and 3.25e-5 rad² at 800 ps. Scaled to the blocks run's figure, the pump's term reaches 3.95e-5 rad² near 750 ps.
 
 ## Gear matching
 
