@@ -74,7 +74,7 @@ Each attempt was first read with the curve bench of the time (14 settling cycles
 | 2 | follower tail at nine times in gear | 2.22 | 0.053 | 0.68 | -58.6 |
 | 3 | as 2, with dump raised from 1.8 to 7.2 pF | 2.17 | 0.038 | 0.49 | -63.4 |
 
-The first attempt cut the dump offset at -0.85 ns to about 1 mV in the single pulse runs and the overlap-only charge error from 8.7 to 4.7 fC. The stronger follower and the larger dump capacitor each took off part of what was left, which points at dump's excursion within the cycle as the remaining cause, but none came near 0.1 fC. fin12 keeps the first attempt, because the third was found best only on the present bench and its corner, crossing and mismatch runs have not been made. With the gear matching changes the gear bend of fin12 is 0.65 fC at tt, 1.50 fC at ss and 1.03 fC at ff, and the row cp_gear_linearity stays unmet.
+The first attempt cut the dump offset at -0.85 ns to about 1 mV in the single pulse runs and the overlap-only charge error from 8.7 to 4.7 fC. The stronger follower and the larger dump capacitor each took off part of what was left, which points at dump's excursion within the cycle as the remaining cause, but none came near 0.1 fC. fin12 keeps the first attempt. The third, applied to fin12, gave normal bends of 0.034 fC at tt and 0.029 fC at ss and gear bends of 0.61 and 0.89 fC, with the matching unchanged, but its pump bench took 308 and 313 s of CPU against 210 and 235 s. It is not adopted, because it adds about 100 s a corner for a row that stays unmet, and its ff, crossing and mismatch runs were not made. With the gear matching changes the gear bend of fin12 is 0.65 fC at tt, 1.50 fC at ss and 1.03 fC at ff, and the row cp_gear_linearity stays unmet.
 
 ## Reset overlap
 
