@@ -65,11 +65,11 @@ The a1 to fin11 curves came from an earlier form of the curve bench, with 15 or 
 
 Single pulses in gear at the curve bench's load (fin11, tt, code 5) showed where the bend comes from. The charge of the switch that is on for the overlap alone, which should not depend on the lateness, was 8.7 fC larger at -0.85 ns than at 0, and 1.6 fC larger at +0.2 ns. Dump sat 35 mV above out at -0.85 ns, 3.5 mV at -0.2 ns, -5 mV at 0 and -14 mV at +0.2 ns, because the follower must carry the average of the net pulse current (23 uA at -0.85 ns) and its output resistance was about 1.5 kohm. Within the cycle dump also rose by about 100 mV while one pulse ran alone, from 225 fC into 1.8 pF. The source and sink drains sit at dump's level until their out switch turns on, so both offsets become charge at out.
 
-Each attempt was first read with the curve bench of the time (14 settling cycles, the pump enabled at 6 ns) and read again with the present bench once its settling was fixed. The first reads ranked the attempts wrongly, because the follower's current changed how slowly gear recovered from enable. All are on fin11 at tt.
+Each attempt was first read with the curve bench of the time (14 settling cycles, the pump enabled at 6 ns, and 6 settling cycles for fin11) and read again with the present bench once its settling was fixed. The first reads ranked the attempts wrongly, because the follower's current changed how slowly gear recovered from enable. All are on fin11 at tt.
 
 | Gear attempt | Change | Gear bend, first read | Normal bend, present bench | Gear bend, present bench | Spur of the normal curve (dBc) |
 |---|---|---|---|---|---|
-| before | fin11 | 1.33 | 0.052 | 1.32 | - |
+| before | fin11 | 1.78 | 0.052 | 1.32 | -48.7 |
 | 1 | follower tail at four times in gear (120 more fingers on pa, switched by gear) | 0.83 | 0.053 | 0.76 | -58.5 |
 | 2 | follower tail at nine times in gear | 2.22 | 0.053 | 0.68 | -58.6 |
 | 3 | as 2, with dump raised from 1.8 to 7.2 pF | 2.17 | 0.038 | 0.49 | -63.4 |
@@ -88,7 +88,7 @@ The pump's switches are taken as settled when the currents of the up and down sw
 | ss, 1.71 V, -40 C | 271 | 399 | 713 |
 | ff, 1.71 V, 105 C | 330 | 338 | 497 |
 
-With res and cap low at ss, or high at ff, the detector's figures do not change. The row pfd_reset takes the slowest normal settling, 410 ps at ss, as its minimum (415 ps). Gear needs 476 ps at ss, which the overlap at ff does not reach, although ff's own switches settle in 273 ps. A minimum set by gear would need, by the slopes of the gate loads measured here, an overlap of about 800 ps at ss and -40 C.
+With res and cap low at ss, or high at ff, the detector's figures do not change. The row pfd_reset takes the slowest normal settling, 410 ps at ss, as its minimum (415 ps). Gear needs 476 ps at ss, which the overlap at ff does not reach, although ff's own switches settle in 273 ps. A minimum set by gear would need, by the slopes of the gate loads measured here, an overlap of about 800 ps at ss and -40 C, past the maximum below.
 
 The maximum (750 ps) comes from the jitter budget, which gives the pump and the reference 4e-5 rad² at tt. The blocks bench at tt on fin12 (`signoff sim signoff/kemfracsyn.toml blocks --corner tt`) gave the pump 2.60e-5 rad² and the reference 5.5e-7 rad² at 525 ps of overlap, a duty of 6.37% at 2.46 GHz. The pump's own .noise at code 7 at tt, gated by its duty and taken through the architecture's nominal loop (40 uA, 50 MHz/V, N of 24.6), gives 1.99e-5 rad² at 523 ps, 2.91e-5 rad² at 730 ps and 3.25e-5 rad² at 800 ps. Scaled to the blocks run's figure, the pump's term reaches 3.95e-5 rad² near 750 ps.
 
