@@ -47,7 +47,7 @@ Every figure on this page is from the schematic with estimated wire loads. The o
    * - Bench
      - CPU (s)
    * - lf
-     - 26 to 30
+     - 26 to 33
    * - bias
      - 17 to 18
    * - cml2cmos
