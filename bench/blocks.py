@@ -28,10 +28,15 @@ def pump_current(figures, code):
 def measure(folder, benches=BENCHES):
     folder = Path(folder).resolve()
     figures = {}
+    whole = set(benches) == set(BENCHES)
     for bench in benches:
         name = bench.__name__.rsplit(".", 1)[-1]
         try:
-            figures |= bench.measure(folder / name)
+            # the charge-against-phase curve feeds the model alone, and takes a third of the pump bench
+            if bench is cp and not whole:
+                figures |= cp.measure(folder / name, curve=False)
+            else:
+                figures |= bench.measure(folder / name)
         # any failure of a block's bench fails the whole bench
         except Exception as failure:
             raise BlockError(f"{name} bench: {failure}") from failure
@@ -45,7 +50,7 @@ def measure(folder, benches=BENCHES):
     figures["reference_spur_dbc"] = float(cp.reference_spur_dbc(ripple, gain))
 
     # the loop model's figures belong to the whole blocks run alone
-    if set(benches) != set(BENCHES):
+    if not whole:
         return figures
 
     # the loop at every band code, with the table that the logic holds

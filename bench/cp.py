@@ -101,7 +101,7 @@ def _ramp(folder, direction, gear, code):
     return wave["v(out)"][late], current if direction == "up" else -current
 
 
-def measure(folder):
+def measure(folder, curve=True):
     folder = Path(folder)
     spice.run(spice.compose(DECK.read_text()), folder, "cp")
     idle = spice.read_raw(folder / "cp-idle.raw")
@@ -140,7 +140,7 @@ def measure(folder):
         "cp_power_uw": supply * vdd * 1e6,
         "cp_off_current_na": largest_magnitude(disabled) * 1e9,
         "cp_ripple_uv": lock_ripple_v(folder / "lock") * 1e6,
-    } | {f"cp_current_code{code}_ua": float(current) * 1e6 for code, current in enumerate(normal)} | cpcurve.measure(folder)
+    } | {f"cp_current_code{code}_ua": float(current) * 1e6 for code, current in enumerate(normal)} | (cpcurve.measure(folder) if curve else {})
 
 
 if __name__ == "__main__":
