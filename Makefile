@@ -36,8 +36,10 @@ lint:
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/logic_cosim.sv $(LOGIC_RTL); synth -top logic_cosim; check -assert; $(NO_LATCHES)"
 
 # the closed transistor loop at one corner, with its lock transient
+# signoff sim exits non-zero while a row is unmet or unmeasured, and prints every row, so the
+# target goes on to the plot, which fails if the run made none
 loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	-signoff sim $(CONFIG) loop --corner $(CORNER)
 	mkdir -p doc/plots
 	cp build/signoff/kemfracsyn.sim.loop/spec/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
 

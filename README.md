@@ -17,27 +17,49 @@ The analog blocks are hand-written SPICE subcircuits on the PDK's devices, one b
 
 ## Results
 
-The figures below come from one `signoff run signoff/kemfracsyn.toml` at the tt, ss and ff corners. Every block figure is from its schematic with estimated wire loads; no block is drawn yet, so none comes from an extracted layout. The loop's settling is taken from the settling run, which has the detector, pump, filter and bias on transistors around a behavioural oscillator and divider fitted to the corner's oscillator bench. Counts, correction and power come from the transistor run, which has every block on transistors for ten reference cycles started 100 ps from the lock point.
+The figures below come from single-bench runs on the schematics with estimated wire loads, at commit 539158d: `signoff sim signoff/kemfracsyn.toml blocks --corner tt,ss,ff`, `pfdcp` and `loop` the same way. No block is drawn yet, so none comes from an extracted layout. Bandwidth, peaking, jitter, fractional spur and lock time come from the model, fed by the block benches of the same corner. Jitter is an estimate from device noise (.noise) and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest output frequency (band 15, vctrl 0.35 V) | 2.34 GHz or lower | 2.197 | 2.093 | 2.311 | oscillator bench, schematic |
-| Highest output frequency (band 0, vctrl vdd - 0.35 V) | 2.46 GHz or higher | 2.627 | 2.516 | 2.745 | oscillator bench, schematic |
-| Overlap of adjacent bands | 25% or more | 59.9 | 53.9 | 62.6 | oscillator bench, schematic |
-| Reference spur | -45 dBc or lower | -102.0 | -101.9 | -96.6 | pump bench in lock with the oscillator's gain, schematic |
-| Static phase error | 30 ps or less | 3.5 | 5.0 | 6.6 | pfdcp deck, schematic |
-| Static phase error, ten mismatch samples | 30 ps or less | 12.1 (worst) | | | pfdcp deck, schematic |
-| Phase error from its final value, last 20 cycles | 20 ps or less | 14.4 | 25.2 (unmet) | 3.3 | settling run, schematic and behavioural |
-| Divider cycles miscounted | 0 | 0 | 0 | 0 | transistor run, schematic |
-| Correction of a 100 ps error in ten cycles | right sign | 3.4 ps | 2.7 ps | 6.8 ps | transistor run, schematic |
-| Power, output loaded | 90 mW or less | 16.6 | | | transistor run, schematic |
-| Bandwidth, peaking, jitter, fractional spur, lock time | as specified | not built | | | model |
+| Lowest output frequency (band 15, vctrl 0.35 V) | 2.34 GHz or lower | 2.190 | 2.088 | 2.303 | oscillator bench, schematic |
+| Highest output frequency (band 0, vctrl vdd - 0.35 V) | 2.46 GHz or higher | 2.620 | 2.508 | 2.741 | oscillator bench, schematic |
+| Overlap of adjacent bands | 25% or more | 61.2 | 54.3 | 63.7 | oscillator bench, schematic |
+| Oscillator phase noise at 1 MHz | -112 dBc/Hz or lower | -122.3 | -120.5 | -120.9 | oscillator noise and impulse sensitivity, estimate |
+| Reference spur | -45 dBc or lower | -145.2 | -131.1 | -132.1 | pump bench in lock with the oscillator's gain, schematic |
+| Closed-loop bandwidth, every band | 0.28 to 0.56 MHz | 0.348 | 0.304 | 0.475 | model |
+| Peaking, every band | 2 dB or less | 1.59 | 1.53 | 1.76 | model |
+| Jitter, 10 kHz to 50 MHz, worst target | 1.5 ps or less | 0.67 | 0.66 | 0.84 | model, estimate |
+| Fractional spur, worst of the fraction set | -40 dBc or lower | -61.1 | -56.2 | -53.1 | model with the measured charge against phase |
+| Lock time from enable, worst target | 20 µs or less | 16.6 | 18.8 | 18.0 | model with the logic's RTL |
+| Relock after a step across the range | 20 µs or less | 16.1 | 17.9 | 16.6 | model with the logic's RTL |
+| Pump charge against phase, bend over ±0.85 ns, normal mode | 0.1 fC or less | 0.049 | 0.032 | 0.068 | pump bench, schematic |
+| The same in gear | 0.1 fC or less | 0.65 (unmet) | 1.50 (unmet) | 1.03 (unmet) | pump bench, schematic |
+| Pump UP/DN mismatch in gear | 2% or less | 0.63 | 1.99 | 0.39 | pump bench, schematic |
+| Detector reset overlap | 415 to 750 ps | 525 | 659 | 423 | detector bench, schematic |
+| Static phase error | 30 ps or less | 2.3 | 11.7 | 12.4 | pfdcp deck, schematic |
+| Static phase error, ten mismatch samples at tt | 30 ps or less | 24.1 (worst) | | | pfdcp deck, schematic |
+| Phase error from its final value, last 20 cycles | 20 ps or less | 13.4 | 16.3 | 9.1 | settling run, schematic and behavioural |
+| Divider cycles miscounted | 0 | 0 | 0 | 0 | settling and transistor runs |
+| Correction of a 100 ps error in ten cycles | right sign, 1 ps or more | 2.0 ps | 1.2 ps | 4.8 ps | transistor run, schematic |
+| Power, output loaded | 90 mW or less | 16.6 | 13.7 | 20.1 | transistor run, schematic |
+| Model against the transistor settling run | 20% or less | not in the sign-off yet | | | |
 
-The oscillator's gain at the lock point of 2.43 GHz is 66 MHz/V at tt, so the pump runs at code 5 (31.5 µA) to hold the nominal loop gain. On one core the settling run took 4.7 minutes of CPU at tt and the transistor run 4.4 minutes, with 3 minutes for the oscillator, pump and filter benches that set them.
+The loop bench's settling run has the detector, pump, filter and bias on transistors around a behavioural oscillator and divider fitted to the corner's oscillator bench, runs 4 µs from a 100 ps phase error, and takes its final value from a one-pole fit of the last microsecond with the model's slow time constant. That fit cannot tell the slow mode from a wander or a small frequency error, so the architecture's estimator (a run of four slow time constants, the final value as the mean of the last microsecond, and a drift in ppm) replaces it once the settling run fits the CPU budget. The transistor run has every block on transistors for ten reference cycles, released 150 ns after enable. On one core the loop bench took about 7 CPU minutes for its block benches, 15 to 16.5 for the settling run and 13.4 to 17.1 for the transistor run at each corner.
 
-The whole loop on transistors, settling over 4 µs, is too slow for the sign-off's budget of 30 minutes a corner. `make loop-whole` runs it outside the sign-off, and its result is given below.
+The jitter budget at each corner, in rad² at the output from 10 kHz to 50 MHz, with each source through its own loop transfer function (model, estimate):
 
-WHOLE_LOOP
+| Source | Architecture's budget | tt | ss | ff |
+|---|---|---|---|---|
+| Oscillator | 1.1e-4 | 6.8e-5 | 3.7e-5 | 1.4e-4 |
+| Pump | 4e-5 with the reference | 2.6e-5 | 4.5e-5 | 1.5e-5 |
+| Reference at -150 dBc/Hz | | 5.6e-7 | 5.8e-7 | 6.3e-7 |
+| Filter resistors | 1.6e-5 | 1.2e-5 | 2.0e-5 | 6.6e-6 |
+| Modulator quantization | 3e-7 | 1.5e-7 | 9.2e-8 | 4.1e-7 |
+| Total | 1.8e-4 | 1.07e-4 | 1.03e-4 | 1.62e-4 |
+
+The divider and detector's own noise is not estimated yet. The modulator's limit-cycle spur with the held bit cleared is -69.6 dBc at tt, and -101.2 dBc with it set. doc/plots/phase_noise_tt.png shows the phase noise by source at tt.
+
+The whole loop on transistors has not yet been run until it settles. One run at tt was made outside the sign-off on the circuits of commit 5a4902f, started at the lock point with hold on at the reference preset and released at 600 ns. It ran 2.5 µs after the pump was enabled, at about 24 CPU minutes a microsecond (76.5 minutes for that part). It miscounted none of 249 divider cycles and drew 17.8 mW with the output loaded, but it did not settle: over its last 2 µs the corrected error was still 105 ps from its mean, drifting by 104 ppm. At release the oscillator ran 821 ppm below its table frequency at vref and was still rising by about 15 ppm every 100 ns. The likely cause, read from the waveforms and not simulated apart, is that the loop top shares one enable between the bias block and the oscillator, so the oscillator's tail gate leaves its start-up bypass before the bias is up and recovers through its 2 Mohm filter. The sequencer enables the bias 1 µs ahead, which the loop top does not allow yet.
 
 ## Tools
 
@@ -49,7 +71,8 @@ The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Ver
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the modulator and the model, runs the whole transistor loop at tt (`CORNER=ss` or `ff` for another corner), prints its lock figures and writes doc/plots/lock_tt.png |
+| `make loop` | builds the modulator and the model, runs the loop bench at tt (`CORNER=ss` or `ff` for another corner), prints its rows, met or not, and writes doc/plots/lock_tt.png; it prints nothing until its runs end, about 40 CPU minutes |
+| `make vco-startup` | after a blocks run at the same corner, runs the oscillator's start-up from enable and prints vco_startup_ns and how long the tail gate holds to the diode |
 | `make test` | builds everything and runs the unit tests of the measurement code, the modulator and the model, with the RTL lint |
 | `make model` | runs the behavioural loop alone |
 | `make logic` | runs the logic bench: the logic around a behavioural PLL in Verilator, and its reset test in Icarus |
