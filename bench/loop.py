@@ -37,6 +37,8 @@ TRANSISTOR_RELEASE = 150e-9
 RESET_LEAD = 5e-9
 FIRST_EDGE = 4
 START_ERROR = 100e-12
+START_TOLERANCE = 50e-12
+START_TRIES = 2
 SETTLE = 4e-6
 FIT_WINDOW = 1e-6
 TRANSISTOR_CYCLES = 10
@@ -139,6 +141,13 @@ def aligned(path, nodes, folder, params, vdd, after=3):
     return params | {"tref": params["tref"] + shift, "tenable": first - 0.5 / FREF}, wave, cpu
 
 
+def started_near(start_error_ps, wanted=START_ERROR, tolerance=START_TOLERANCE):
+    """Whether a settling run began within tolerance of its planned distance from the lock point."""
+    if not np.isfinite(start_error_ps):
+        raise LoopError(f"the settling run's start error reads {start_error_ps}")
+    return abs(start_error_ps * 1e-12 - wanted) <= tolerance
+
+
 def cycles(wave, nodes, vdd, enable):
     """Phase errors, VCO counts and set moduli of every divider cycle after the pump is enabled."""
     time = wave["time"]
@@ -219,9 +228,19 @@ def measure(folder):
     behavioural.build()
     params = common | {"f0": FREF * RATIO, "kvco": chosen["kvco"], "cvctrl": figures["vctrl_cap_ff"] * 1e-15,
                        "steps": SETTLE_STEPS}
-    params, _, _ = aligned(SETTLE_DECK, SETTLE_NODES, folder / "settle", params, vdd)
-    wave, settle_cpu = simulate(SETTLE_DECK, folder / "settle", params | {"tstop": params["tenable"] + SETTLE})
-    found, (times, errors) = settling(wave, vdd, params["tenable"], loop)
+    # The divider's first cycles after restart have not repeated from one run to the next every
+    # time, which leaves the settling run nanoseconds from its planned start, so such a run is
+    # aligned and made again.
+    settle_cpu = 0.0
+    for attempt in range(START_TRIES):
+        start, _, _ = aligned(SETTLE_DECK, SETTLE_NODES, folder / "settle", params, vdd)
+        wave, cpu = simulate(SETTLE_DECK, folder / "settle", start | {"tstop": start["tenable"] + SETTLE})
+        settle_cpu += cpu
+        found, (times, errors) = settling(wave, vdd, start["tenable"], loop)
+        if started_near(found["settle_start_error_ps"]):
+            break
+    params = start
+    found["settle_starts"] = attempt + 1
     plot(folder / "lock.png", times - params["tenable"], errors, wave["time"] - params["tenable"],
          wave[SETTLE_NODES["vctrl"]])
 

@@ -158,3 +158,16 @@ def test_lock_point_is_minus_the_mean_pattern():
     expected = -np.mean(drift) / (loop.FREF * loop.RATIO)
     assert loop.lock_point(10) == pytest.approx(expected, rel=1e-12)
     assert loop.lock_point(10) != pytest.approx(loop.lock_point(11), rel=1e-3)
+
+
+def test_start_near_the_planned_error():
+    assert loop.started_near(90.5)
+    assert loop.started_near(106.1)
+    assert not loop.started_near(3388.7)
+    assert not loop.started_near(-100.0)
+    assert not loop.started_near(45.0)
+
+
+def test_start_error_that_is_not_a_number_fails():
+    with pytest.raises(loop.LoopError):
+        loop.started_near(float("nan"))
