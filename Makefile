@@ -52,8 +52,8 @@ loop: all
 	mkdir -p doc/plots
 	cp $(RUN)/lock.png doc/plots/lock_$(CORNER).png
 
-# the whole loop on transistors for 6.5 us past the pump's enable, after `make loop` at the
-# same corner; it takes two to three hours of CPU, beyond the sign-off's budget
+# the whole loop on transistors for 9 us past the pump's enable, after `make loop` at the
+# same corner; it takes three to four hours of CPU, beyond the sign-off's budget
 loop-whole: all
 	test -f $(RUN)/header.spice
 	SIGNOFF_HEADER=$(RUN)/header.spice SIGNOFF_NETLIST=$(RUN)/cells.spice SIGNOFF_DIR=build/whole/$(CORNER) \

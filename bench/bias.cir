@@ -36,9 +36,11 @@ ir1 0 r1a 10u
 xr1a r1a r1b vss sky130_fd_pr__res_high_po_0p35 l=5.565
 xr1b r1b vss vss sky130_fd_pr__res_high_po_0p35 l=12.098
 
+.param tstop=37u
+.csparam tstop={tstop}
 .options method=trap
 .control
-tran 1n 37u 0 1n
+tran 1n $&tstop 0 1n
 write bias.raw v(vdd) v(en) v(vpre) v(r1a) i(vsup) i(vmcp) i(vmvco) i(vmcml) i(vmbuf)
 .endc
 .end

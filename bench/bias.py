@@ -15,6 +15,7 @@ R1_TEST_CURRENT = 10e-6
 
 # times of the deck's sources
 STATIC = 5.9e-6
+STATIC_MARGIN = 0.1e-6
 # the output stages' quiescent current settles over microseconds after en rises, so power is read
 # once the slow supply ramp has ended
 QUIET = 36.9e-6
@@ -112,6 +113,15 @@ def measure(folder):
     text = spice.compose(DECK.read_text())
     spice.run(text, folder, "bias")
     return figures(spice.read_raw(folder / "bias.raw"))
+
+
+def pump_reference(folder):
+    """The pump's reference current alone, from a run that ends soon after it is read."""
+    folder = Path(folder)
+    text = spice.compose(DECK.read_text(), params={"tstop": f"{STATIC + STATIC_MARGIN:.6g}"})
+    spice.run(text, folder, "bias")
+    raw = spice.read_raw(folder / "bias.raw")
+    return {"bias_ibias_cp_ua": mean_before(vector(raw, "time"), vector(raw, OUTPUTS["cp"]), STATIC) * 1e6}
 
 
 if __name__ == "__main__":

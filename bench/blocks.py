@@ -30,13 +30,16 @@ def block(bench, folder, whole):
     if whole:
         return bench.measure(folder)
 
-    # A subset feeds another bench's model, which reads neither the pump's curve and lock
-    # ripple nor the oscillator's ideal-source runs. They take nine tenths of the pump bench's
-    # time and a tenth of the oscillator bench's, so a subset leaves them out.
+    # A subset feeds the loop model alone, which reads the oscillator table, the pump's current
+    # at every code with gear off, the filter's values and the pump's reference from the bias.
     if bench is cp:
-        return cp.measure(folder, curve=False, ripple=False)
+        return cp.normal_currents(folder)
     if bench is vco:
         return vco.measure(folder, references=False)
+    if bench is lf:
+        return lf.measure(folder, sequence=False)
+    if bench is bias:
+        return bias.pump_reference(folder)
     return bench.measure(folder)
 
 

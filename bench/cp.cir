@@ -1,5 +1,7 @@
 pump alone: current at every code, matching over the window, power
-.param code=7 gear_on=0 upv=1 dnv=0 atmid=0 enable=1
+.param code=7 gear_on=0 upv=1 dnv=0 atmid=0 enable=1 single=-1 gears=2
+.csparam single={single}
+.csparam gears={gears}
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -25,21 +27,23 @@ xcp up upb dn dnb icp3 icp2 icp1 icp0 gear en ibias out vdd 0 cp
 
 .control
 
-* both directions over the window at every code, gear off and on
+* both directions over the window at every code, or at one, with gear off and, unless gears is 1, on
 foreach gear 0 1
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alterparam code = $code
-    alterparam gear_on = $gear
-    alterparam upv = 1
-    alterparam dnv = 0
-    reset
-    tran 0.2u 41u 0 0.4u
-    write cp-up-{$gear}-{$code}.raw v(out) i(vout)
-    alterparam upv = 0
-    alterparam dnv = 1
-    reset
-    tran 0.2u 41u 0 0.4u
-    write cp-dn-{$gear}-{$code}.raw v(out) i(vout)
+    if ((single < 0) | (single = $code)) & ($gear < gears)
+      alterparam code = $code
+      alterparam gear_on = $gear
+      alterparam upv = 1
+      alterparam dnv = 0
+      reset
+      tran 0.2u 41u 0 0.4u
+      write cp-up-{$gear}-{$code}.raw v(out) i(vout)
+      alterparam upv = 0
+      alterparam dnv = 1
+      reset
+      tran 0.2u 41u 0 0.4u
+      write cp-dn-{$gear}-{$code}.raw v(out) i(vout)
+    end
   end
 end
 

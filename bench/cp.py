@@ -101,6 +101,28 @@ def _ramp(folder, direction, gear, code):
     return wave["v(out)"][late], current if direction == "up" else -current
 
 
+def middle_current(out_up, up, out_dn, dn, vdd):
+    """Mean of the up and dn currents with out at mid supply."""
+    return (np.interp(vdd / 2, out_up, up) + np.interp(vdd / 2, out_dn, dn)) / 2
+
+
+def normal_currents(folder, code=None):
+    """The current at every code, or at one, gear off, from those codes' ramps alone."""
+    if code is not None and code not in range(CODES):
+        raise PumpError(f"code {code!r} is not one of 0 to {CODES - 1}")
+    folder = Path(folder)
+    for old in folder.glob("cp-*.raw"):
+        old.unlink()
+    params = {"single": -1 if code is None else code, "gears": 1}
+    spice.run(spice.compose(DECK.read_text(), params=params), folder, "cp")
+    vdd = float(spice.read_raw(folder / "cp-idle.raw")["v(vdd)"][0])
+    found = {}
+    for each in range(CODES) if code is None else (code,):
+        current = middle_current(*_ramp(folder, "up", 0, each), *_ramp(folder, "dn", 0, each), vdd)
+        found[f"cp_current_code{each}_ua"] = float(current) * 1e6
+    return found
+
+
 def measure(folder, curve=True, ripple=True):
     folder = Path(folder)
     spice.run(spice.compose(DECK.read_text()), folder, "cp")
@@ -117,7 +139,7 @@ def measure(folder, curve=True, ripple=True):
             up_window = np.interp(window, out_up, up)
             dn_window = np.interp(window, out_dn, dn)
             matching[gear].append(worst_mismatch_pct(up_window, dn_window))
-            middle[gear].append((np.interp(vdd / 2, out_up, up) + np.interp(vdd / 2, out_dn, dn)) / 2)
+            middle[gear].append(middle_current(out_up, up, out_dn, dn, vdd))
     normal = np.array(middle[0])
     geared = np.array(middle[1])
     ratio = geared / normal

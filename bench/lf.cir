@@ -1,5 +1,6 @@
 filter with its preset from the bias: values, capacitors, gear switch, hold settling and release
-.param level=0 gear_on=0 inject=0 force=1 ground=0
+.param level=0 gear_on=0 inject=0 force=1 ground=0 sequence=1
+.csparam sequence={sequence}
 .param vforce={level==0 ? 0.35 : (level==1 ? vdd/2 : vdd-0.35)}
 
 vdd vdd 0 {vdd}
@@ -79,10 +80,12 @@ let c2 = @c.xlf.xc2.c1[capacitance]
 echo "lfcap $&c1 $&c2 $&c3 $&r3"
 
 * the sequence from the bias
-alterparam ground = 0
-alterparam force = 0
-reset
-tran 1n 9200n 0 1n
-write lf.raw v(vpre) v(vctrl) v(xlf.c1top) v(in) v(vdd) v(hold) v(sel1) v(sel0)
+if sequence
+  alterparam ground = 0
+  alterparam force = 0
+  reset
+  tran 1n 9200n 0 1n
+  write lf.raw v(vpre) v(vctrl) v(xlf.c1top) v(in) v(vdd) v(hold) v(sel1) v(sel0)
+end
 .endc
 .end

@@ -133,10 +133,13 @@ def values(printed):
     }
 
 
-def measure(folder):
+def measure(folder, sequence=True):
+    """The filter's figures. Without the sequence, only its values from the dc and ac points."""
     folder = Path(folder)
-    printed = spice.run(spice.compose(DECK.read_text()), folder, "lf")
+    printed = spice.run(spice.compose(DECK.read_text(), params={"sequence": int(sequence)}), folder, "lf")
     result = values(printed)
+    if not sequence:
+        return result
 
     wave = spice.read_raw(folder / "lf.raw")
     missing = [node for node in NODES + ("time",) if node not in wave]

@@ -75,6 +75,14 @@ crefclk refclk 0 20f
 * own imbalance brings the swing up within about 20 ns.
 .ic v(xloop.vctrl)={vstart} v(xloop.pump)={vstart} v(xloop.xlf.c1top)={vstart} v(xloop.xlf.r1m)={vstart}
 
+* start-up bypass on
+* With en high at the operating point the bypass would already be open, and the
+* tank's first swings would leave the tail gate 5 mV above the diode at tt, to
+* recover over tens of microseconds. The delay node starts low instead, as after
+* the sequencer's enable, so the bypass opens near 240 ns at ff and after the ten
+* cycles at tt and ss.
+.ic v(xloop.xvco.late)=0
+
 .include mash.spice
 
 * A 1 Tohm shunt on every node, under 2 pA, carries the run through the divider's

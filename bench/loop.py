@@ -19,15 +19,12 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import bias, blocks, cp, lf, run, vco
+from bench import bias, cp, lf, run, vco
 from model import behavioural, cosim, linear, loopgain, mash, spice, waves
 from model import measure as measurement
 
 LOOP_DECK = Path(__file__).with_name("loop.cir")
 SETTLE_DECK = Path(__file__).with_name("settle.cir")
-
-# the block benches whose figures set the runs
-LOOP_BENCHES = (vco, cp, lf, bias)
 
 NINT = 24
 FRAC = mash.frac_word(0.3) + 1
@@ -47,7 +44,6 @@ START_ERROR = 100e-12
 START_TOLERANCE = 50e-12
 START_TRIES = 2
 TRANSISTOR_CYCLES = 10
-STEPS = 50
 
 # The settling run lasts four slow time constants of the corner's linear loop,
 # or longer where that loop's own tail would still drift by a quarter of the
@@ -57,7 +53,7 @@ SETTLE_DRIFT = 0.25e-6
 SETTLE_LIMIT = 10
 
 # the whole transistor run, outside the sign-off
-WHOLE_LENGTH = 6.5e-6
+WHOLE_LENGTH = 9e-6
 
 # The model deck enables its pump about 25 ns after time zero, so it runs this
 # much longer to cover the settling run's length after enable.
@@ -66,9 +62,32 @@ MODEL_LEAD = 50e-9
 # runs of the bench at once, each one ngspice process
 JOBS = 3
 
-# The settling run's models place their own time points around every edge of
-# the reference, div and divclk, so elsewhere the steps are bounded only by this.
+# share by which the chosen band's own gain may stand from the whole oscillator table's
+KVCO_SPREAD = 0.005
+
+# The settling run's models bound the steps across every edge of the reference
+# and div, so elsewhere the steps are bounded only by this.
 SETTLE_MAX_STEP = 1e-9
+
+# divider model in the settling run, in VCO cycles: first cycle after release,
+# phase at release, and the window in which the next cycle's modulus loads
+RELEASE_COUNT = 31
+RESTART_PHASE = 3
+LOAD_WINDOW = (6, 14)
+
+# the settling deck's restart ramp, whose middle is the model's release
+RESTART_RAMP = 100e-12
+
+# p moves between words over this time, halfway between two load windows
+WORD_RAMP = 0.5e-9
+
+# p before the first word, as the co-simulated modulator's outputs stay low
+# until its first clock edge in the transistor run
+FIRST_WORD = behavioural.FIRST_COUNT_MODULATOR - 16
+
+# A divider edge is read from the model's phase between two points within this
+# many VCO cycles of it. The model's phase is linear out to 4.
+PHASE_SPAN = 3
 
 # a modulus read from the model further than this from a whole number is undecided
 COUNT_TOLERANCE = 0.01
@@ -98,7 +117,7 @@ SMOOTH_EDGES = 12
 LOCK_POINT_CYCLES = 100000
 
 # the nodes of each deck
-SETTLE_NODES = {"div": "v(div)", "modulus": "v(modulus)", "vctrl": "v(vctrl)"}
+SETTLE_NODES = {"phase": "v(phase)", "modulus": "v(modulus)", "vctrl": "v(vctrl)"}
 LOOP_NODES = {"div": "v(xloop.div)", "vco": "v(xloop.vcoclk)", "vctrl": "v(xloop.vctrl)"}
 DETECTOR_NODES = ("v(xloop.up)", "v(xloop.dn)")
 
@@ -138,16 +157,19 @@ def lock_point(first):
     return -float(np.mean(drift)) / (FREF * RATIO)
 
 
-def settings(figures, table, vdd):
+def pump_choice(figures, gain):
+    """Pump code for the corner's gain, and the filter values of the linear loop."""
+    values = loopgain.filter_values(figures)
+    return linear.pump_code(linear.NOMINAL_LOOP_GAIN, gain, values["r1"], n=RATIO), values
+
+
+def settings(figures, band, vstart, gain):
     """Band, control voltage, oscillator gain, pump code and linear loop of the corner.
 
     The linear loop takes the pump's current as the bias feeds it, and every
     filter value from the filter bench, whose C3 holds the varactors on vctrl."""
-    band, vstart = vco.preset(table, FREF * RATIO, vdd)
-    gain = vco.kvco(table, band, vstart)
-    values = loopgain.filter_values(figures)
-    code = linear.pump_code(linear.NOMINAL_LOOP_GAIN, gain, values["r1"], n=RATIO)
-    loop = linear.Loop(icp=loopgain.pump_currents(figures)[code], kvco=gain, n=RATIO, **values)
+    code, values = pump_choice(figures, gain)
+    loop = linear.Loop(icp=loopgain.pump_current(figures, code), kvco=gain, n=RATIO, **values)
     return {"band": band, "vstart": vstart, "kvco": gain, "code": code}, loop
 
 
@@ -168,10 +190,65 @@ def settle_length(loop, step=0.25):
     raise LoopError(f"the linear loop still drifts after {SETTLE_LIMIT} slow time constants")
 
 
-def deck(path, folder, params):
+def cycle_moduli(count):
+    """Modulus of each of the first count divider cycles after the model's release.
+
+    The first cycle counts FIRST_WORD, and cycle j after it the word launched
+    after divider edge j - 1."""
+    if count < 1 or int(count) != count:
+        raise LoopError(f"{count!r} divider cycles, not a whole number of one or more")
+    return np.concatenate(([16 + FIRST_WORD], mash.moduli(NINT, FRAC, int(count) - 1)))
+
+
+def model_edges(release, frequency, count):
+    """The first count divider edges of the model at a fixed frequency after its release (s)."""
+    moduli = cycle_moduli(count - 1) if count > 1 else np.zeros(0)
+    return release + (RELEASE_COUNT + np.concatenate(([0], np.cumsum(moduli)))) / frequency
+
+
+def word_changes(release, frequency, count):
+    """Times at which p moves to each of the modulator's first count words, and the words.
+
+    Word j must hold through the load window after divider edge j, and the
+    word before it through the window after edge j - 1, so it is changed
+    halfway between the two windows of the free-running model's edges."""
+    period = 1 / frequency
+    edges = model_edges(release, frequency, count)
+    before = np.concatenate(([release - RESTART_PHASE * period], edges[:-1]))
+    times = (before + edges + (LOAD_WINDOW[0] + LOAD_WINDOW[1]) * period) / 2
+    return times, mash.sequence(NINT, FRAC, count).p
+
+
+def word_sources(times, words, vdd, nodes=("p3", "p2", "p1", "p0"), ramp=WORD_RAMP):
+    """Netlist lines that drive p3 to p0 from FIRST_WORD to each word in turn, without breakpoints."""
+    times = np.asarray(times, dtype=float)
+    words = np.asarray(words, dtype=int)
+    if times.size != words.size or times.size == 0 or np.any(np.diff(times) <= ramp):
+        raise LoopError("word changes must be one a word, in order, further apart than the ramp")
+    lines = []
+    for bit, node in zip((3, 2, 1, 0), nodes):
+        levels = (np.concatenate(([FIRST_WORD], words)) >> bit) & 1
+        points = [(0.0, levels[0])]
+        for time, old, new in zip(times, levels[:-1], levels[1:]):
+            if new != old:
+                points += [(time - ramp / 2, old), (time + ramp / 2, new)]
+
+        # pwl extends its last segment, so the list ends on a flat one
+        points.append((max(time for time, _ in points) + 1.0, levels[-1]))
+        pairs = [f"{time:.15e}, {vdd * level:g}" for time, level in points]
+        rows = [", ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+        lines.append(f"bword{bit} {node} 0 v = pwl(time,\n+ " + ",\n+ ".join(rows) + ")")
+    return "\n".join(lines) + "\n"
+
+
+def deck(path, folder, params, words=None):
+    """The deck's text, with the modulator's lines or, when given, its word sources beside it."""
     folder.mkdir(parents=True, exist_ok=True)
-    lines = cosim.mash_lines("mash", NINT, FRAC, "divclk", "resetn", ["plogic3", "plogic2", "plogic1", "plogic0"])
-    (folder / "mash.spice").write_text(lines.replace("$ROOT", str(spice.ROOT)))
+    if words is None:
+        lines = cosim.mash_lines("mash", NINT, FRAC, "divclk", "resetn", ["plogic3", "plogic2", "plogic1", "plogic0"])
+        (folder / "mash.spice").write_text(lines.replace("$ROOT", str(spice.ROOT)))
+    else:
+        (folder / "words.spice").write_text(words)
     return spice.compose(path.read_text(), params={name: f"{float(value):.12g}" for name, value in params.items()})
 
 
@@ -182,14 +259,28 @@ def edges(wave, name, vdd, after=0.0):
     return found[found > after]
 
 
-def simulate(path, folder, params, label):
+def simulate(path, folder, params, label, words=None):
     """Run a deck in its folder; return its vectors and the CPU seconds that ngspice took."""
     progress(f"{label} starts, {params['tstop'] * 1e6:.2f} us")
     before = cpu_seconds()
-    spice.run(deck(path, folder, params), folder, "loop")
+    spice.run(deck(path, folder, params, words), folder, "loop")
     cpu = cpu_seconds() - before
     progress(f"{label} took {cpu / 60:.1f} min of CPU")
     return spice.read_raw(folder / "loop.raw"), cpu
+
+
+def settle_words(params, stop, vdd):
+    """Word sources of a settling run to its stop, timed from the model's release."""
+    release = params["trelease"] + RESTART_RAMP / 2
+    times, words = word_changes(release, params["f0"], int(np.ceil((stop - release) * FREF * 1.2)) + 10)
+    return word_sources(times, words, vdd)
+
+
+def model_divider(wave, nodes):
+    """Every divider edge of a settling run, read from the model's phase (s)."""
+    if nodes["phase"] not in wave:
+        raise LoopError(f"the run saved no {nodes['phase']}")
+    return measurement.phase_edges(wave["time"], wave[nodes["phase"]], PHASE_SPAN)
 
 
 def aligned(path, nodes, folder, params, vdd, label):
@@ -199,18 +290,17 @@ def aligned(path, nodes, folder, params, vdd, label):
     reference, and the second run repeats them until the pump is enabled half a
     reference period before the first compared edges. The first run goes on for
     three reference cycles past those edges."""
-    release = params["trelease"]
-    stop = release + (FIRST_EDGE + 5) / FREF
+    stop = params["trelease"] + (FIRST_EDGE + 5) / FREF
     wave, cpu = simulate(path, folder / "start", params | {"tstop": stop, "tenable": 1.0},
-                         f"{label} with the pump off")
-    div = edges(wave, nodes["div"], vdd, release)
-    divclk = edges(wave, "v(divclk)", vdd, release - params["resetlead"])
+                         f"{label} with the pump off", settle_words(params, stop, vdd))
+    div = model_divider(wave, nodes)
     ref = edges(wave, "v(ref_in)", vdd)
     if div.size <= FIRST_EDGE + 1:
         raise LoopError(f"{div.size} divider edges after restart, so the divider is not running")
 
+    # cycle j after release counts the word launched after edge j - 1
     first = div[FIRST_EDGE]
-    wanted = lock_point(word_index(divclk, first)) + START_ERROR
+    wanted = lock_point(FIRST_EDGE - 1) + START_ERROR
     shift = first - wanted - ref[np.argmin(np.abs(ref - first))]
     return params | {"tref": params["tref"] + shift, "tenable": first - 0.5 / FREF}, cpu
 
@@ -241,12 +331,26 @@ def model_counts(time, modulus, div):
 
 
 def cycles(wave, nodes, vdd, enable):
-    """Phase errors, VCO counts and set moduli of every divider cycle after the pump is enabled."""
-    time = wave["time"]
-    div = edges(wave, nodes["div"], vdd, enable)
-    ref = edges(wave, "v(ref_in)", vdd, enable - 0.5 / FREF)
-    divclk = edges(wave, "v(divclk)", vdd)
+    """Phase errors, VCO counts and set moduli of every divider cycle after the pump is enabled.
 
+    The settling run's model has no divclk, so its set moduli are the
+    modulator's pattern, counted in divider cycles from the model's release."""
+    time = wave["time"]
+    ref = edges(wave, "v(ref_in)", vdd, enable - 0.5 / FREF)
+    if "phase" in nodes:
+        if nodes["modulus"] not in wave:
+            raise LoopError(f"the run saved no {nodes['modulus']}")
+        everything = model_divider(wave, nodes)
+        before = int(np.count_nonzero(everything <= enable))
+        div = everything[before:]
+        ref_times, errors = measurement.phase_errors(ref, div)
+        counts = model_counts(time, wave[nodes["modulus"]], div)
+        moduli = cycle_moduli(before + counts.size)[before:]
+        corrected = measurement.remove_pattern(errors, counts, RATIO, 1 / (FREF * RATIO))
+        return ref_times, corrected, counts, moduli
+
+    div = edges(wave, nodes["div"], vdd, enable)
+    divclk = edges(wave, "v(divclk)", vdd)
     ref_times, errors = measurement.phase_errors(ref, div)
     if "modulus" in nodes:
         if nodes["modulus"] not in wave:
@@ -510,18 +614,40 @@ def transistor(wave, vdd, start, kvco, nodes=LOOP_NODES):
 
 
 def corner(folder):
-    """The corner's supply, the block figures that set the runs, and what they choose."""
+    """The corner's supply, the block figures that set the runs, and what they choose.
+
+    The runs need the filter's values, the pump's reference from the bias, the
+    oscillator at its lock point and the pump's current at the code chosen
+    there, so each block bench runs only that part."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     progress("block benches start")
-    figures = blocks.measure(folder / "blocks", LOOP_BENCHES)
-    table = vco.read_table(folder / "blocks" / "vco" / "vco_table.csv")
-    return (vdd, figures) + settings(figures, table, vdd)
+    folder = Path(folder) / "blocks"
+    try:
+        figures = lf.measure(folder / "lf", sequence=False) | bias.pump_reference(folder / "bias")
+        oscillator = vco.lock_setting(folder / "vco", FREF * RATIO, vdd)
+        band, vstart, gain = oscillator["band"], oscillator["vctrl"], oscillator["kvco"]
+        figures["vctrl_cap_ff"] = oscillator["vctrl_cap_ff"]
+
+        # The chosen band's own curve gives a gain up to a few tenths of a percent from the
+        # whole table's, so a code within that of a rounding edge is set from the whole table.
+        if len({pump_choice(figures, gain * (1 + sign * KVCO_SPREAD))[0] for sign in (-1, 1)}) > 1:
+            progress("the pump code lies near a rounding edge, so the whole oscillator table runs")
+            figures |= vco.measure(folder / "vco" / "table", references=False)
+            table = vco.read_table(folder / "vco" / "table" / "vco_table.csv")
+            band, vstart = vco.preset(table, FREF * RATIO, vdd)
+            gain = vco.kvco(table, band, vstart)
+
+        code, _ = pump_choice(figures, gain)
+        figures |= cp.normal_currents(folder / "cp", code)
+    except (lf.FilterError, bias.BenchError, vco.TableError, cp.PumpError) as failure:
+        raise LoopError(f"block benches: {failure}") from failure
+    return (vdd, figures) + settings(figures, band, vstart, gain)
 
 
 def settle_run(folder, vdd, figures, chosen, length):
     """The settling run: figures, response, vctrl for the plot, CPU seconds."""
     params = {"code": chosen["code"], "vstart": chosen["vstart"], "tref": TREF, "trelease": RELEASE,
-              "resetlead": RESET_LEAD, "f0": FREF * RATIO, "kvco": chosen["kvco"],
+              "f0": FREF * RATIO, "kvco": chosen["kvco"],
               "cvctrl": figures["vctrl_cap_ff"] * 1e-15, "tmax": SETTLE_MAX_STEP, "vdd": vdd}
     # The divider's first cycles after restart have not repeated from one run to the next every
     # time, which leaves the settling run nanoseconds from its planned start, so such a run is
@@ -529,7 +655,9 @@ def settle_run(folder, vdd, figures, chosen, length):
     cpu = 0.0
     for attempt in range(START_TRIES):
         start, start_cpu = aligned(SETTLE_DECK, SETTLE_NODES, folder, params, vdd, "settling run")
-        wave, run_cpu = simulate(SETTLE_DECK, folder, start | {"tstop": start["tenable"] + length}, "settling run")
+        stop = start["tenable"] + length
+        wave, run_cpu = simulate(SETTLE_DECK, folder, start | {"tstop": stop}, "settling run",
+                                 settle_words(start, stop, vdd))
         cpu += start_cpu + run_cpu
         found, (times, response) = settling(wave, vdd, start["tenable"])
         if started_near(found["settle_start_error_ps"]):
@@ -542,7 +670,7 @@ def settle_run(folder, vdd, figures, chosen, length):
 def transistor_run(folder, vdd, chosen):
     """The ten-cycle run on transistors: figures and CPU seconds."""
     params = {"code": chosen["code"], "vstart": chosen["vstart"], "tref": TREF, "resetlead": RESET_LEAD,
-              "band": chosen["band"], "tstep": 1 / (STEPS * FREF * RATIO), "trelease": TRANSISTOR_RELEASE}
+              "band": chosen["band"], "tstep": vco.STEP, "trelease": TRANSISTOR_RELEASE}
     start, wave, cpu = started(folder, params, vdd, TRANSISTOR_CYCLES / FREF, "transistor run")
     return transistor(wave, vdd, start, chosen["kvco"]), cpu
 
@@ -633,7 +761,7 @@ def whole(folder):
     folder = Path(folder).resolve()
     vdd, _, chosen, loop = corner(folder)
     params = {"code": chosen["code"], "vstart": chosen["vstart"], "band": chosen["band"], "tref": TREF,
-              "trelease": TRANSISTOR_RELEASE, "resetlead": RESET_LEAD, "tstep": 1 / (STEPS * FREF * RATIO)}
+              "trelease": TRANSISTOR_RELEASE, "resetlead": RESET_LEAD, "tstep": vco.STEP}
     start, wave, cpu = started(folder / "whole", params, vdd, WHOLE_LENGTH, "whole run")
     enable = start["enable"]
     found, (times, errors) = settling(wave, vdd, enable, LOOP_NODES)
@@ -672,7 +800,7 @@ def plot(path, times, errors, time, vctrl, model=None, label="settling run"):
 
 
 if __name__ == "__main__":
-    failures = (spice.SpiceError, measurement.MeasureError, waves.WaveError, LoopError, blocks.BlockError,
+    failures = (spice.SpiceError, measurement.MeasureError, waves.WaveError, LoopError,
                 behavioural.ModelError, linear.LoopError, loopgain.LoopGainError)
     if sys.argv[1:] == ["--align"]:
         sys.exit(align(Path.cwd()))

@@ -4,7 +4,7 @@ kemfracsyn settling loop, behavioural oscillator and divider
 .param f0=2.43e9 kvco=60e6 vstart=0.9 cvctrl=1.09p
 .param code=7
 .param tref=10n
-.param trelease=60n resetlead=5n
+.param trelease=60n
 .param tenable=105n
 .param tstop=4.2u
 .param tmax=1n
@@ -26,7 +26,6 @@ cwref ref_in 0 100f
 ven en 0 {vdd}
 vpumpen pumpen 0 pwl(0 0 {tenable} 0 {tenable+100p} {vdd})
 vrestart restart 0 pwl(0 {vdd} {trelease} {vdd} {trelease+100p} 0)
-vresetn resetn 0 pwl(0 0 {trelease-resetlead} 0 {trelease-resetlead+100p} {vdd})
 vhold hold 0 0
 vgear gear 0 0
 vicp3 icp3 0 {vdd*floor(code/8)}
@@ -47,33 +46,30 @@ cwvctrl vctrl 0 10f
 * oscillator and divider fitted at the lock point
 * The model counts the oscillator's phase, so the run has no VCO waveform.
 * cvctrl is the varactors' own capacitance on vctrl from the oscillator bench.
-ndivider vctrl restart p3 p2 p1 p0 div divclk modulus vcodiv
+ndivider vctrl restart p3 p2 p1 p0 div modulus phase vcodiv
 .model vcodiv vcodiv f0={f0} kvco={kvco} v0={vstart} vdd={vdd} maxstep={tmax}
 cvctrl vctrl 0 {cvctrl}
 cwdiv div 0 20f
 
-* p register outputs, as in the transistor loop
-rp3 plogic3 p3 500
-rp2 plogic2 p2 500
-rp1 plogic1 p1 500
-rp0 plogic0 p0 500
-cwp3 p3 0 30f
-cwp2 p2 0 30f
-cwp1 p1 0 30f
-cwp0 p0 0 30f
+* modulator words
+* words.spice drives p3 to p0 with the modulator's pattern, each word changed
+* between two load windows of the divider model. The sources are functions of
+* time without breakpoints, and nothing but the model's inputs loads them.
+.include words.spice
 
 * preset control voltage
 .ic v(vctrl)={vstart} v(pump)={vstart} v(xlf.c1top)={vstart} v(xlf.r1m)={vstart}
 
-.include mash.spice
-
-.options method=trap klu
+* ngspice leaves trtol at 7 without an XSPICE device, which moved the
+* corrected error by 15 ps against a run at reltol=1e-4 over 2 us at tt.
+* trtol=1.5 with device bypass stays within 0.9 ps of that run at tt and ss.
+.options method=trap klu trtol=1.5 bypass=1
 .tran 10p {tstop} 0 {tmax}
 
 .control
 pre_osdi $ROOT/build/model/vcodiv.osdi
 set filetype=binary
-save ref_in div divclk modulus vctrl p3 p2 p1 p0 i(vsupply)
+save ref_in div phase modulus vctrl i(vsupply)
 run
 write loop.raw
 .endc

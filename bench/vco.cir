@@ -1,12 +1,12 @@
 * oscillator bench: vco and coil with the converter, the output buffer and the loads of the loop
 .param level=0 tstop=100n tmax=7p ideal=0 reference1=2 reference2=4 tideal=100n references=1
-.param levels=6
+.param levels=6 low=0.34
 .csparam levels={levels}
 .csparam references={references}
 .csparam reference1={reference1}
 .csparam reference2={reference2}
 .csparam tideal={tideal}
-.param vlevel={0.34 + level / (levels - 1) * (vdd - 0.68)}
+.param vlevel={low + level / (levels - 1) * (vdd - 2 * low)}
 
 * supplies, one per block for its power
 vddvco vddvco 0 {vdd}
@@ -14,10 +14,14 @@ vddcml vddcml 0 {vdd}
 vddbuf vddbuf 0 {vdd}
 ven en 0 {vdd}
 
-* bias currents into each block's own diode
-ibvco 0 ibias_vco 100u
-ibcml 0 ibias_cml 50u
-ibbuf 0 ibias_buf 50u
+* bias block, as the loop feeds the oscillator, converter and buffer
+* Its currents move with the corner (82 to 119 uA for the oscillator), and the
+* frequency moves by 100 to 130 ppm per percent of tail current, so an ideal
+* 100 uA left the table up to 1750 ppm off the oscillator in the loop.
+vddbias vddbias 0 {vdd}
+xbias vddbias 0 vddbias vpre_bias ibias_cp ibias_vco ibias_cml ibias_buf vddbias 0 bias
+cwvprebias vpre_bias 0 20f
+xcpdiode ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * control voltage through the filter, stepped from one run to the next across the matched window and
 * 10 mV beyond it, since the filter lets vctrl settle a few mV from the level
@@ -38,6 +42,11 @@ rdirect level vctrl {ideal ? 1m : 1t}
 * A symmetric tank holds its balance point in a noiseless simulation, so a short
 * current pulse into one side starts it.
 ikick 0 tankp pulse(0 200u 1n 0.1n 0.1n 0.3n 1)
+
+* With en high at the operating point the start-up bypass would already be open,
+* and the tank's first swings would leave the tail gate 5 to 11 mV above the diode
+* for tens of microseconds. The delay node starts low, as after a real enable.
+.ic v(xvco.late)=0
 
 * oscillator and tank, its current on vctrl sensed for the varactors' capacitance
 vsense vctrl vctrl_vco 0
@@ -64,10 +73,12 @@ cwadcn outn 0 20f
 
 .control
 * reset drops the save list, so it is given again after each one
+* runs and level_0 on are .csparam lines that bench/vco.py writes with the band sources
 let last = levels - 1
 let index = 0
-while index <= last
-  alterparam level = $&index
+while index < runs
+  let value = level_{$&index}
+  alterparam level = $&value
   reset
   save v(tankp) v(tankn) v(vctrl) v(vddvco) i(vddvco) i(vddcml) i(vddbuf)
   run

@@ -19,7 +19,14 @@ LOCK_TARGETS = (2.34e9, 2.40e9, 2.46e9)
 DECK = Path(__file__).with_name("vco.cir")
 STARTUP_DECK = Path(__file__).with_name("vco_startup.cir")
 
-# one run a control level: start-up, then every band in Gray order, so that one bit changes at a time
+# Trapezoidal steps slow an LC tank by about (2 pi f h)^2 / 12, 355 ppm more at 8.2 ps than at 7 ps
+# near 2.43 GHz, so every deck that is compared with this table steps at the same h.
+STEP = 7e-12
+
+# one run a control level, from LEVEL_LOW to vdd - LEVEL_LOW: start-up, then every band in Gray order,
+# so that one bit changes at a time
+LEVELS = 6
+LEVEL_LOW = 0.34
 START = 25e-9
 BAND_SETTLE = 8e-9
 MEASURE = 5e-9
@@ -154,11 +161,7 @@ def preset(table, target_hz, vdd):
     """Band that the search ends on, and the control voltage at which it gives the target."""
     check(table)
     vsearch = vdd / 2 + SEARCH_OFFSET
-    at_search = {band: frequency(table, band, vsearch) for band in range(BANDS)}
-    above = [band for band in range(BANDS) if at_search[band] >= target_hz]
-    if not above:
-        raise TableError(f"no band reaches {target_hz / 1e9:.4f} GHz at {vsearch:.3f} V")
-    band = min(above, key=lambda code: at_search[code])
+    band = search_band({band: frequency(table, band, vsearch) for band in range(BANDS)}, target_hz)
     return band, vctrl_for(table, band, target_hz)
 
 
@@ -384,25 +387,84 @@ def startup_figures(raw_path):
     }
 
 
-def measure(folder, references=True):
-    """The oscillator's table and figures. Without references, the ideal-source runs and the
-    ripple shift that they give are left out."""
+def fixed_band(band):
+    """Band sources held at one code, and its window after the start."""
+    if band not in range(BANDS):
+        raise TableError(f"band {band!r} is not one of 0 to {BANDS - 1}")
+    lines = [f"vband{bit} band{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(4)]
+    return "\n".join(lines) + "\n", [(band, START, START + MEASURE)], START + MEASURE
+
+
+def level_number(vctrl, vdd):
+    """The deck's level, counted in steps between its end levels, that sets vctrl."""
+    return (vctrl - LEVEL_LOW) / (vdd - 2 * LEVEL_LOW) * (LEVELS - 1)
+
+
+def simulate(folder, levels, sources, windows, stop, references=False):
+    """Run the deck once for each level with the band sources; return what it printed and the level files."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for old in list(folder.glob("vco_level*.raw")) + list(folder.glob("vco_ideal*.raw")):
         old.unlink()
-    sources, windows, stop = schedule()
-    (folder / "schedule.spice").write_text(sources)
+    runs = [f".csparam runs={len(levels)}"] + [f".csparam level_{index}={level:.9g}"
+                                                 for index, level in enumerate(levels)]
+    (folder / "schedule.spice").write_text(sources + "\n".join(runs) + "\n")
     reference = windows[:REFERENCE_WINDOWS]
-    params = {"tstop": f"{stop + RUN_MARGIN:.6g}", "tideal": f"{reference[-1][2] + RUN_MARGIN:.6g}",
-              "reference1": REFERENCE_LEVELS[0], "reference2": REFERENCE_LEVELS[1], "references": int(references)}
+    params = {"tstop": f"{stop + RUN_MARGIN:.6g}", "tideal": f"{reference[-1][2] + RUN_MARGIN:.6g}", "tmax": STEP,
+              "reference1": REFERENCE_LEVELS[0], "reference2": REFERENCE_LEVELS[1], "references": int(references),
+              "levels": LEVELS, "low": LEVEL_LOW}
     text = spice.compose(DECK.read_text(), params=params, includes=[folder / "schedule.spice"])
     printed = spice.run(text, folder, "vco")
 
-    levels = sorted(folder.glob("vco_level*.raw"), key=lambda path: int(path.stem[len("vco_level"):]))
-    numbers = [int(path.stem[len("vco_level"):]) for path in levels]
-    if len(levels) < 5 or numbers != list(range(len(levels))):
-        raise TableError(f"control levels {numbers} simulated, five or more in a row from 0 needed")
+    paths = [folder / f"vco_level{index}.raw" for index in range(len(levels))]
+    missing = [path.name for path in paths if not path.exists()]
+    if missing:
+        raise TableError(f"the deck wrote no {missing[0]}")
+    return printed, paths
+
+
+def capacitance_ff(printed):
+    capacitance = spice.figures(printed).get("vctrl_cap")
+    if capacitance is None:
+        raise TableError("the deck printed no vctrl_cap")
+    return capacitance * 1e15
+
+
+def search_band(at_search, target_hz):
+    """The band that the search ends on: the lowest frequency at vsearch that still reaches the target."""
+    above = [band for band, frequency in at_search.items() if frequency >= target_hz]
+    if not above:
+        raise TableError(f"no band reaches {target_hz / 1e9:.4f} GHz at vsearch")
+    return min(above, key=lambda band: at_search[band])
+
+
+def lock_setting(folder, target_hz, vdd):
+    """Band, control voltage and gain where the loop locks target_hz, and the varactors' capacitance.
+
+    Every band runs once at vsearch to find the band that the search ends on,
+    and that band alone runs at each level of the full bench for its curve.
+    These runs read the band 25 ns after the oscillator's start, as the table
+    reads band 0, while the table reads later bands up to 200 ns after it."""
+    folder = Path(folder).resolve()
+    sources, windows, stop = schedule()
+    printed, paths = simulate(folder / "search", [level_number(vdd / 2 + SEARCH_OFFSET, vdd)], sources, windows, stop)
+    search_rows = read_level(paths[0], windows)
+    band = search_band({row["band"]: row["freq"] for row in search_rows}, target_hz)
+
+    sources, windows, stop = fixed_band(band)
+    _, paths = simulate(folder / "band", range(LEVELS), sources, windows, stop)
+    rows = [read_level(path, windows)[0] for path in paths]
+    table = {band: (np.array([row["vctrl"] for row in rows]), np.array([row["freq"] for row in rows]))}
+    vctrl = vctrl_for(table, band, target_hz)
+    return {"band": band, "vctrl": vctrl, "kvco": kvco(table, band, vctrl), "vctrl_cap_ff": capacitance_ff(printed)}
+
+
+def measure(folder, references=True):
+    """The oscillator's table and figures. Without references, the ideal-source runs and the
+    ripple shift that they give are left out."""
+    folder = Path(folder).resolve()
+    sources, windows, stop = schedule()
+    printed, levels = simulate(folder, range(LEVELS), sources, windows, stop, references)
     by_level = [read_level(path, windows) for path in levels]
     rows = [row for level in by_level for row in level]
     table = {band: (np.array([row["vctrl"] for row in rows if row["band"] == band]),
@@ -414,7 +476,7 @@ def measure(folder, references=True):
         path = folder / f"vco_ideal{level}.raw"
         if not path.exists():
             raise TableError(f"the deck wrote no run from the ideal source at level {level}")
-        shifts.append(ripple_shift(by_level[level], read_level(path, reference), table))
+        shifts.append(ripple_shift(by_level[level], read_level(path, windows[:REFERENCE_WINDOWS]), table))
 
     supply = spice.read_raw(levels[0])["v(vddvco)"]
     vdd = float(np.median(supply))
@@ -422,9 +484,6 @@ def measure(folder, references=True):
     overlap, _ = band_overlap(table, vdd)
     gains = lock_kvco(table, vdd)
     swings = [row["swing"] for row in rows]
-    capacitance = spice.figures(printed).get("vctrl_cap")
-    if capacitance is None:
-        raise TableError("the deck printed no vctrl_cap")
     found = {
         "fmin_ghz": fmin / 1e9,
         "fmax_ghz": fmax / 1e9,
@@ -433,7 +492,7 @@ def measure(folder, references=True):
         "band_tune_ratio": tuning_ratio(table, vdd),
         "kvco_min_mhz_per_v": min(gains) / 1e6,
         "kvco_max_mhz_per_v": max(gains) / 1e6,
-        "vctrl_cap_ff": capacitance * 1e15,
+        "vctrl_cap_ff": capacitance_ff(printed),
         "vco_power_mw": 1e3 * float(np.mean([row["power"]["vco"] for row in rows])),
         "cml2cmos_power_mw": 1e3 * float(np.mean([row["power"]["cml"] for row in rows])),
         "outbuf_power_mw": 1e3 * float(np.mean([row["power"]["buf"] for row in rows])),

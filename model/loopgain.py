@@ -58,18 +58,20 @@ def pump_currents(figures):
     loop its reference comes from the bias, whose current follows res_high_po
     so that Icp·R1 holds over the corners. The mirrors are linear in their
     reference, so each code's current is scaled by the bias bench's ibias_cp."""
-    currents = []
-    for code in range(CODES):
-        name = f"cp_current_code{code}_ua"
-        if name not in figures:
-            raise LoopGainError(f"the pump bench gave no current for code {code}")
-        currents.append(figures[name] * 1e-6)
+    return np.array([pump_current(figures, code) for code in range(CODES)])
+
+
+def pump_current(figures, code):
+    """The pump's current at one code, gear off, as the bias feeds it in the loop (A)."""
+    name = f"cp_current_code{code}_ua"
+    if name not in figures:
+        raise LoopGainError(f"the pump bench gave no current for code {code}")
     if "bias_ibias_cp_ua" not in figures:
         raise LoopGainError("the bias bench gave no pump reference current (bias_ibias_cp_ua)")
-    currents = np.array(currents) * figures["bias_ibias_cp_ua"] / PUMP_BENCH_REFERENCE_UA
-    if not (np.all(np.isfinite(currents)) and np.all(currents > 0)):
+    current = figures[name] * 1e-6 * figures["bias_ibias_cp_ua"] / PUMP_BENCH_REFERENCE_UA
+    if not (np.isfinite(current) and current > 0):
         raise LoopGainError("the pump or bias bench gave a current that is not a positive number")
-    return currents
+    return float(current)
 
 
 # lock points

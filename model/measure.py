@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import waves
+
 REFERENCE_PERIOD = 10e-9
 
 # settling windows
@@ -83,6 +85,25 @@ def phase_errors(ref_edges, div_edges):
         raise MeasureError(f"divider edges at {div[jumps[0]]:.4e} and {div[jumps[0] + 1]:.4e} s "
                            "pair with reference edges that are not successive")
     return ref[index], errors
+
+
+def phase_edges(time, phase, span):
+    """Times at which a phase rises through zero, each read by linear interpolation (s).
+
+    The phase must be linear in time within span of zero, so both points
+    around a crossing must lie closer to zero than span."""
+    time = _time(time)
+    phase = _series(phase, "phase", minimum=2)
+    if phase.size != time.size:
+        raise MeasureError(f"phase holds {phase.size} points against {time.size} times")
+    if not (np.isfinite(span) and span > 0):
+        raise MeasureError(f"the span must be a positive number, not {span!r}")
+    index = np.flatnonzero((phase[:-1] < 0) & (phase[1:] >= 0))
+    wide = index[(phase[index] <= -span) | (phase[index + 1] >= span)]
+    if wide.size:
+        raise MeasureError(f"the step across the edge at {time[wide[0]]:.4e} s reaches past {span:g} "
+                           "from zero, where the phase is no longer linear")
+    return waves.crossings(time, phase, 0.0, "rise")
 
 
 def cycle_counts(vco_edges, div_edges):

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -55,12 +56,20 @@ def run(text, folder, name):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     deck = folder / f"{name}.cir"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    printed = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(printed)
+    # The child is reaped with wait4 for its own CPU time, which stays right when several
+    # decks run at once from threads of one process.
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        printed = out.read() + err.read()
+    seconds = usage.ru_utime + usage.ru_stime
+    (folder / f"{name}.log").write_text(printed + f"ngspice cpu seconds: {seconds:.2f}\n")
     problems = [line for line in FAILED.findall(printed) if "warning" not in line.lower()]
-    if done.returncode != 0 or problems:
-        why = problems[0].strip() if problems else f"exit status {done.returncode}"
+    if process.returncode != 0 or problems:
+        why = problems[0].strip() if problems else f"exit status {process.returncode}"
         raise SpiceError(f"{deck}: {why}")
     return printed
 

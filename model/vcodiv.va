@@ -15,15 +15,18 @@
 
 // register bit loaded while open, and forced to its restart value
 // A weak pull towards the bit's own reading keeps the node defined when it is
-// neither loaded nor restarted, as in source stepping.
+// neither loaded nor restarted, as in source stepping. storage is small, so
+// that a loading bit's current falls below abstol within a few tload. At 1e-12
+// its current was judged by reltol alone and held the steps to about 80 ps all
+// through the load window.
 `define LOAD(node, open, target, start) \
     I(node) <+ storage * ddt(V(node)) + storage / tload * ((open) * (V(node) - (target)) \
         + restarting * (V(node) - (start)) + keeper * (V(node) - `BIT(node)));
 
-module vcodiv(vctrl, restart, p3, p2, p1, p0, div, divclk, modulus);
+module vcodiv(vctrl, restart, p3, p2, p1, p0, div, modulus, phase);
     input vctrl, restart, p3, p2, p1, p0;
-    output div, divclk, modulus;
-    electrical vctrl, restart, p3, p2, p1, p0, div, divclk, modulus;
+    output div, modulus, phase;
+    electrical vctrl, restart, p3, p2, p1, p0, div, modulus, phase;
 
     // cycle start and modulus of the even and the odd divider cycles
     electrical ae0, ae1, ae2, ae3, ae4, ae5, me0, me1, me2, me3, me4, me5;
@@ -41,42 +44,30 @@ module vcodiv(vctrl, restart, p3, p2, p1, p0, div, divclk, modulus);
     parameter real sharpwindow = 20;
     parameter real sharpbit = 100;
     parameter real tload = 0.2e-9;
-    parameter real storage = 1e-12;
+    parameter real storage = 1e-18;
     parameter real keeper = 1e-6;
     parameter real maxstep = 1e-9;
     parameter real steprelease = 0.02e-12;
-    parameter real guard = 0.1e-12;
+    parameter real edgestep = 0.1;
+    parameter real edgelead = 0.2;
+    parameter real phasespan = 4;
 
     real released, restarting, frequency, theta;
     real word, next, starte, moduluse, startodd, moduluso, sumeven, sumodd;
-    real te, to, windowe, windowo, opene, openo, livee, liveo, ahead, margin;
+    real te, to, windowe, windowo, opene, openo, livee, liveo, neare, nearo, ahead;
 
-    // VCO cycles from count to the next point to be placed around the edges at 0, 1 and 2
-    analog function real nearest;
-        input count, margin;
-        real count, margin, target, ahead;
+    // VCO cycles that the next step may take at count cycles from a divider edge
+    analog function real ahead_of;
+        input count, step, lead;
+        real count, step, lead;
         begin
-            // a point that lands just short of a target moves on to the next
-            ahead = count + 0.25 * margin;
-            if (ahead < -1.5 * margin)
-                target = -margin;
-            else if (ahead < 0.5 * margin)
-                target = margin;
-            else if (ahead < 0.5)
-                target = 0.5;
-            else if (ahead < 1 - 1.5 * margin)
-                target = 1 - margin;
-            else if (ahead < 1 + 0.5 * margin)
-                target = 1 + margin;
-            else if (ahead < 1.5)
-                target = 1.5;
-            else if (ahead < 2 - 1.5 * margin)
-                target = 2 - margin;
-            else if (ahead < 2 + margin)
-                target = 2 + margin;
+            // a point that lands just short of the pulse counts as inside it
+            if (count < -lead - 0.5 * step)
+                ahead_of = -lead - count;
+            else if (count < 1 + lead)
+                ahead_of = step;
             else
-                target = count + 64;
-            nearest = target - count;
+                ahead_of = 64;
         end
     endfunction
 
@@ -154,25 +145,29 @@ module vcodiv(vctrl, restart, p3, p2, p1, p0, div, divclk, modulus);
         `LOAD(mo5, openo, `DIGIT(next, 5), `DIGIT(latency + phase0, 5))
 
         // outputs
-        // div is high for the first VCO cycle of a divider cycle and divclk
-        // for the second, as in the transistor chain.
+        // div is high for the first VCO cycle of a divider cycle, as in the
+        // transistor chain. phase runs through zero at every divider edge, one
+        // VCO cycle a cycle, so the bench reads the edges from it by linear
+        // interpolation and no time point has to sit on an edge. Away from the
+        // edges it rests above phasespan, because a node held at zero crosses
+        // zero with the solver's rounding.
         V(div) <+ vdd * (livee * `STEP(sharpness * te) * `STEP(sharpness * (1 - te))
                        + liveo * `STEP(sharpness * to) * `STEP(sharpness * (1 - to)));
-        V(divclk) <+ vdd * (livee * `STEP(sharpness * (te - 1)) * `STEP(sharpness * (2 - te))
-                          + liveo * `STEP(sharpness * (to - 1)) * `STEP(sharpness * (2 - to)));
         V(modulus) <+ livee * moduluse * `STEP(sharpness * te) * `STEP(sharpness * (moduluse - te))
                     + liveo * moduluso * `STEP(sharpness * to) * `STEP(sharpness * (moduluso - to));
+        neare = livee * `STEP(sharpness * (te + phasespan)) * `STEP(sharpness * (phasespan - te));
+        nearo = liveo * `STEP(sharpness * (to + phasespan)) * `STEP(sharpness * (phasespan - to));
+        V(phase) <+ neare * te + nearo * to + (1 - neare - nearo) * (phasespan + 1);
 
-        // Time points are placed a guard time either side of every edge of div
-        // and divclk and in the middle of each pulse, so an edge is read from the
-        // waveform by interpolating across the guard alone. A point only just past
-        // an edge can land a few fs early and miss a whole pulse.
-        margin = guard * frequency;
+        // step bound across each div pulse
+        // Steps of edgestep VCO cycles run from edgelead before the rise to
+        // edgelead after the fall, so the detector never misses a pulse, and
+        // the approach lands on the first of them without a short step.
         ahead = 64;
-        if (te < 3 && windowo == 0)
-            ahead = nearest(te, margin);
-        if (to < 3 && windowe == 0)
-            ahead = min(ahead, nearest(to, margin));
+        if (windowo == 0)
+            ahead = ahead_of(te, edgestep, edgelead);
+        if (windowe == 0)
+            ahead = min(ahead, ahead_of(to, edgestep, edgelead));
         $bound_step(min(maxstep, ahead / frequency));
         if (V(restart) > 0.02 * vdd && V(restart) < 0.98 * vdd)
             $bound_step(100 * steprelease);

@@ -13,17 +13,31 @@ def stand_in(monkeypatch, calls):
         calls.append(("vco", references))
         return {"kvco_max_mhz_per_v": 60.0}
 
+    def currents(folder, code=None):
+        calls.append(("cp currents", code))
+        return {"cp_current_code5_ua": 32.0}
+
+    def values(folder, sequence=True):
+        calls.append(("lf", sequence))
+        return {"lf_c1_pf": 180.0}
+
+    def reference(folder):
+        calls.append(("bias reference",))
+        return {"bias_ibias_cp_ua": 10.0}
+
     monkeypatch.setattr(cp, "measure", pump)
+    monkeypatch.setattr(cp, "normal_currents", currents)
     monkeypatch.setattr(vco, "measure", oscillator)
-    monkeypatch.setattr(lf, "measure", lambda folder: {"lf_c1_pf": 180.0})
+    monkeypatch.setattr(lf, "measure", values)
     monkeypatch.setattr(bias, "measure", lambda folder: {"bias_ibias_cp_ua": 10.0})
+    monkeypatch.setattr(bias, "pump_reference", reference)
 
 
-def test_loop_subset_skips_the_curve_the_ripple_and_the_references(monkeypatch, tmp_path):
+def test_subset_runs_only_what_the_loop_model_reads(monkeypatch, tmp_path):
     calls = []
     stand_in(monkeypatch, calls)
     figures = blocks.measure(tmp_path, (vco, cp, lf))
-    assert calls == [("vco", False), ("cp", False, False)]
+    assert calls == [("vco", False), ("cp currents", None), ("lf", False)]
     assert "reference_spur_dbc" not in figures
     assert figures["lf_c1_pf"] == 180.0
 
@@ -32,7 +46,7 @@ def test_subset_without_the_pump_measures_no_spur(monkeypatch, tmp_path):
     calls = []
     stand_in(monkeypatch, calls)
     figures = blocks.measure(tmp_path, (vco, lf))
-    assert calls == [("vco", False)]
+    assert calls == [("vco", False), ("lf", False)]
     assert "reference_spur_dbc" not in figures
 
 
@@ -40,7 +54,7 @@ def test_failed_block_fails_the_bench(monkeypatch, tmp_path):
     calls = []
     stand_in(monkeypatch, calls)
 
-    def broken(folder):
+    def broken(folder, sequence=True):
         raise ValueError("no raw file")
 
     monkeypatch.setattr(lf, "measure", broken)
@@ -60,7 +74,7 @@ def test_loop_gain_bench_runs_four_benches_and_the_loop(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "loop_inputs", lambda folder: (1.8, {}, [5] * 16))
     monkeypatch.setattr(loopgain, "figures", loop)
     figures = blocks.measure_loop_gain(tmp_path)
-    assert calls == [("vco", False), ("cp", False, False)]
+    assert calls == [("vco", False), ("cp currents", None), ("lf", False), ("bias reference",)]
     assert seen["bias_ibias_cp_ua"] == 10.0 and seen["lf_c1_pf"] == 180.0
     assert figures["peaking_db"] == 1.25
     assert "reference_spur_dbc" not in figures

@@ -94,3 +94,17 @@ def test_largest_magnitude_of_disabled_currents_in_both_orders():
 def test_garbled_disabled_currents_fail(currents):
     with pytest.raises(cp.PumpError):
         cp.largest_magnitude(currents)
+
+
+def test_middle_current_reads_each_ramp_at_mid_supply():
+    out = np.linspace(0.35, 1.45, 111)
+    up = 30e-6 + 2e-6 * (out - 0.9)
+    dn = 32e-6 - 4e-6 * (out - 0.9)
+    assert cp.middle_current(out, up, out, dn, 1.8) == pytest.approx(31e-6)
+    assert cp.middle_current(out, up, out, dn, 1.71) == pytest.approx(31.045e-6)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 5.5])
+def test_current_at_a_code_outside_the_pump_fails(tmp_path, code):
+    with pytest.raises(cp.PumpError):
+        cp.normal_currents(tmp_path, code)

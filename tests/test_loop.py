@@ -547,3 +547,175 @@ def test_model_counts_read_the_middle_of_each_cycle():
     assert loop.model_counts(time, modulus, [0.0, 10.0, 20.0, 30.0]).tolist() == [28, 20, 21]
     with pytest.raises(loop.LoopError):
         loop.model_counts(time, modulus, [0.0])
+
+
+def block_stand_ins(monkeypatch, calls, gain=61.7e6):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    filter_values = {"lf_r1_kohm": 19.5, "lf_r3_kohm": 7.1, "lf_c1_pf": 180.0, "lf_c2_pf": 6.0, "lf_c3_pf": 7.5}
+    monkeypatch.setattr(loop.lf, "measure", lambda folder, sequence=True: calls.append(("lf", sequence)) or filter_values)
+    monkeypatch.setattr(loop.bias, "pump_reference", lambda folder: {"bias_ibias_cp_ua": 11.0})
+    monkeypatch.setattr(loop.vco, "lock_setting", lambda folder, target, vdd: calls.append(("vco", target)) or {
+        "band": 6, "vctrl": 1.095, "kvco": gain, "vctrl_cap_ff": 7090.0})
+
+    def currents(folder, code=None):
+        calls.append(("cp", code))
+        return {f"cp_current_code{code}_ua": 20 * 4 ** (code / 15)}
+
+    monkeypatch.setattr(loop.cp, "normal_currents", currents)
+
+
+@pytest.mark.parametrize("gain", [63.0e6, 30e6])
+def test_corner_measures_the_pump_at_the_code_of_the_oscillator_gain(monkeypatch, tmp_path, gain):
+    calls = []
+    block_stand_ins(monkeypatch, calls, gain)
+    vdd, figures, chosen, found = loop.corner(tmp_path)
+    code = linear.pump_code(linear.NOMINAL_LOOP_GAIN, gain, 19.5e3, n=loop.RATIO)
+    assert calls == [("lf", False), ("vco", pytest.approx(loop.FREF * loop.RATIO)), ("cp", code)]
+    assert chosen == {"band": 6, "vstart": 1.095, "kvco": gain, "code": code}
+    assert found.icp == pytest.approx(20e-6 * 4 ** (code / 15) * 1.1)
+    assert (vdd, figures["vctrl_cap_ff"], found.c3) == (1.8, 7090.0, pytest.approx(7.5e-12))
+
+
+def test_corner_with_a_failed_block_fails(monkeypatch, tmp_path):
+    block_stand_ins(monkeypatch, [])
+
+    def missing(folder, target, vdd):
+        raise loop.vco.TableError("band 6 does not reach 2.4300 GHz inside its table")
+
+    monkeypatch.setattr(loop.vco, "lock_setting", missing)
+    with pytest.raises(loop.LoopError, match="band 6"):
+        loop.corner(tmp_path)
+
+
+def gain_at_code_edge(code, r1=19.5e3):
+    """Oscillator gain that puts the pump's ideal current halfway in ratio between code and code + 1."""
+    current = linear.PUMP_MINIMUM * linear.PUMP_RATIO ** ((code + 0.5) / (linear.PUMP_CODES - 1))
+    return linear.NOMINAL_LOOP_GAIN * loop.RATIO / (r1 * current)
+
+
+@pytest.mark.parametrize("share, whole", [(0.003, True), (-0.003, True), (0.01, False), (-0.01, False)])
+def test_a_code_near_its_rounding_edge_is_set_from_the_whole_table(monkeypatch, tmp_path, share, whole):
+    calls = []
+    edge = gain_at_code_edge(6)
+    block_stand_ins(monkeypatch, calls, edge * (1 + share))
+    table = {band: (np.array([0.3, 1.5]), np.array([2.3e9, 2.5e9])) for band in range(16)}
+    monkeypatch.setattr(loop.vco, "measure", lambda folder, references=True: calls.append(("table", references)) or {})
+    monkeypatch.setattr(loop.vco, "read_table", lambda path: table)
+    monkeypatch.setattr(loop.vco, "preset", lambda found, target, vdd: (7, 1.1))
+    monkeypatch.setattr(loop.vco, "kvco", lambda found, band, vctrl: edge * 1.001)
+    _, _, chosen, _ = loop.corner(tmp_path)
+    assert (("table", False) in calls) == whole
+    if whole:
+        assert (chosen["band"], chosen["vstart"], chosen["kvco"], chosen["code"]) == (7, 1.1, edge * 1.001, 6)
+    else:
+        assert chosen["code"] == (6 if share > 0 else 7)
+
+
+# settling run with the divider model's phase
+
+def settle_record(final=150e-12, amplitude=80e-12, tau=1.2e-6, cycles=260, late_word=None, sign=1.0):
+    """A settling run's vectors: the model's phase through zero at each divider edge, its modulus, the reference."""
+    period, frequency = 1 / loop.FREF, loop.FREF * loop.RATIO
+    release = 60e-9
+    free = loop.model_edges(release, frequency, cycles)
+    first = 10
+    ref = free[first] + period * np.arange(cycles - first)
+    error = final + amplitude * np.exp(-(ref - ref[0]) / tau)
+    div = np.concatenate((free[:first], free[first:] + error))
+    counts = loop.cycle_moduli(cycles - 1)
+    if late_word is not None:
+        counts[late_word:late_word + 2] = counts[late_word + 1:late_word - 1:-1]
+        div[late_word + 1] = div[late_word] + counts[late_word] / frequency + error[0]
+    enable = div[first] - period / 2
+
+    grid = np.unique(np.concatenate([np.arange(0.0, div[-1] + 20 * period, 0.37e-9), div - 0.13 / frequency,
+                                     div + 0.21 / frequency, ref - EDGE / 2, ref + EDGE / 2]))
+    phase = np.full(grid.size, 5.0)
+    for edge in div:
+        near = np.abs(grid - edge) < 4 / frequency
+        phase[near] = (grid[near] - edge) * frequency
+    cycle = np.clip(np.searchsorted(div, grid, side="right") - 1, 0, counts.size - 1)
+    time, level = square(ref - EDGE / 2, period / 2, grid[-1])
+    wave = {"time": grid, "v(phase)": sign * phase, "v(modulus)": counts[cycle].astype(float),
+            "v(ref_in)": np.interp(grid, time, level), "v(vctrl)": np.full(grid.size, 0.9)}
+    return wave, enable, ref, error
+
+
+def test_settling_from_the_model_phase():
+    wave, enable, ref, error = settle_record()
+    figures, (times, response) = loop.settling(wave, VDD, enable)
+    mean = np.mean(error[-100:])
+    assert times == pytest.approx(ref, abs=1e-15)
+    assert response == pytest.approx(error - mean, abs=1e-6 * 1e-12)
+    assert figures["settle_final_error_ps"] == pytest.approx(mean * 1e12, abs=1e-6)
+    assert figures["settle_count_errors"] == 0
+
+
+def test_settling_keeps_a_negative_error():
+    wave, enable, _, error = settle_record(final=-150e-12, amplitude=-80e-12)
+    figures, (_, response) = loop.settling(wave, VDD, enable)
+    assert figures["settle_final_error_ps"] == pytest.approx(np.mean(error[-100:]) * 1e12, abs=1e-6)
+    assert response[0] < 0
+
+
+def test_a_word_in_the_wrong_cycle_is_a_count_error():
+    wave, enable, *_ = settle_record(late_word=100)
+    figures, _ = loop.settling(wave, VDD, enable)
+    assert figures["settle_count_errors"] == 2
+
+
+@pytest.mark.parametrize("change", ["sign", "no phase", "no modulus"])
+def test_settling_without_a_good_phase_fails(change):
+    wave, enable, *_ = settle_record(sign=-1.0 if change == "sign" else 1.0)
+    if change == "no phase":
+        del wave["v(phase)"]
+    elif change == "no modulus":
+        del wave["v(modulus)"]
+    with pytest.raises((loop.LoopError, measure.MeasureError)):
+        loop.settling(wave, VDD, enable)
+
+
+def test_model_edges_count_the_first_word_then_the_pattern():
+    frequency = 2.4e9
+    edges = loop.model_edges(60e-9, frequency, 5)
+    moduli = mash.moduli(loop.NINT, loop.FRAC, 3)
+    assert edges[0] == pytest.approx(60e-9 + 31 / frequency, abs=1e-18)
+    assert np.round(np.diff(edges) * frequency).tolist() == [16] + moduli.tolist()
+
+
+def test_words_change_halfway_between_load_windows():
+    frequency = 2.4e9
+    times, words = loop.word_changes(60e-9, frequency, 50)
+    edges = loop.model_edges(60e-9, frequency, 50)
+    assert np.array_equal(words, mash.sequence(loop.NINT, loop.FRAC, 50).p)
+    opens = (edges + loop.LOAD_WINDOW[0] / frequency - times) * frequency
+    closes = (times - np.concatenate(([60e-9 - 3 / frequency], edges[:-1])) - loop.LOAD_WINDOW[1] / frequency) * frequency
+    assert opens == pytest.approx(closes, abs=1e-6)
+    # the first cycle counts 16, the modulator's from 20 up
+    assert np.min(opens) >= 4 - 1e-6
+    assert np.min(opens[2:]) >= 6 - 1e-6
+
+
+def pwl_levels(text, node, times):
+    """Evaluate one B source's pwl from word_sources at the given times."""
+    line = next(chunk for chunk in text.split("\nb") if f" {node} 0 " in chunk)
+    numbers = line.split("pwl(time,", 1)[1].replace("\n+", " ").replace(")", " ").replace(",", " ").split()
+    points = np.array([float(number) for number in numbers]).reshape(-1, 2)
+    return np.interp(times, points[:, 0], points[:, 1])
+
+
+def test_word_sources_drive_each_bit_with_its_weight():
+    times = np.array([10e-9, 20e-9, 30e-9, 40e-9])
+    words = np.array([1, 12, 3, 8])
+    text = loop.word_sources(times, words, VDD)
+    samples = np.array([5e-9, 15e-9, 25e-9, 35e-9, 45e-9, 1.0])
+    read = sum(weight * (pwl_levels(text, node, samples) > VDD / 2)
+               for weight, node in ((8, "p3"), (4, "p2"), (2, "p1"), (1, "p0")))
+    assert read.tolist() == [0, 1, 12, 3, 8, 8]
+    assert pwl_levels(text, "p0", [10e-9])[0] == pytest.approx(VDD / 2)
+
+
+@pytest.mark.parametrize("times, words", [([10e-9, 10.2e-9], [1, 2]), ([10e-9], [1, 2]), ([], [])])
+def test_word_sources_fail_on_bad_changes(times, words):
+    with pytest.raises(loop.LoopError):
+        loop.word_sources(times, words, VDD)

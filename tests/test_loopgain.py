@@ -150,3 +150,22 @@ def test_twice_the_current_or_the_gain_widens_the_loop_alike():
     half = loopgain.figures(linear_table(), bench_figures(scale=0.5), codes, VDD)
     assert half["bandwidth_mhz"] == pytest.approx(half["bandwidth_min_mhz"])
     assert half["bandwidth_mhz"] < 0.28
+
+
+def test_one_code_is_scaled_as_every_code():
+    for reference in (10.0, 11.0, 5.0):
+        figures = bench_figures(bias_ibias_cp_ua=reference)
+        currents = loopgain.pump_currents(figures)
+        assert [loopgain.pump_current(figures, code) for code in range(16)] == list(currents)
+    assert loopgain.pump_current(bench_figures(bias_ibias_cp_ua=20.0), 0) == pytest.approx(40e-6)
+
+
+def test_one_code_without_its_current_or_the_bias_fails():
+    figures = {"cp_current_code5_ua": 32.0, "bias_ibias_cp_ua": 10.0}
+    assert loopgain.pump_current(figures, 5) == pytest.approx(32e-6)
+    with pytest.raises(loopgain.LoopGainError, match="code 6"):
+        loopgain.pump_current(figures, 6)
+    with pytest.raises(loopgain.LoopGainError, match="bias"):
+        loopgain.pump_current({"cp_current_code5_ua": 32.0}, 5)
+    with pytest.raises(loopgain.LoopGainError):
+        loopgain.pump_current({"cp_current_code5_ua": -32.0, "bias_ibias_cp_ua": 10.0}, 5)

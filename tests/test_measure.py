@@ -109,6 +109,62 @@ def test_cycle_counts_fail_on_bad_edges(vco, div):
         measure.cycle_counts(vco, div)
 
 
+
+# edges from a phase
+
+def windowed_phase(edges, time, span=4.0, period=1.0):
+    """Phase of a model whose output runs linearly through zero at each edge, and rests above span away from them."""
+    phase = np.full(time.size, span + 1)
+    for edge in edges:
+        near = np.abs(time - edge) < span * period
+        phase[near] = (time[near] - edge) / period
+    return phase
+
+
+def test_phase_edges_known_answer():
+    edges = np.array([3.37, 27.91, 52.05])
+    time = np.sort(np.concatenate([np.arange(0.0, 60.0, 0.7), edges - 0.13, edges + 0.41]))
+    found = measure.phase_edges(time, windowed_phase(edges, time), 3)
+    assert found == pytest.approx(edges, abs=1e-12)
+
+
+def test_phase_edges_keep_a_point_on_the_edge():
+    time = np.array([0.0, 1.0, 2.0, 2.5, 3.0, 4.0])
+    assert measure.phase_edges(time, time - 2.0, 3) == pytest.approx([2.0])
+
+
+def test_phase_edges_of_a_phase_with_its_sign_swapped_fail():
+    edges = np.array([3.37, 27.91])
+    time = np.sort(np.concatenate([np.arange(0.0, 40.0, 0.7), edges - 0.13, edges + 0.41]))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_edges(time, -windowed_phase(edges, time), 3)
+
+
+def test_phase_edges_ignore_a_falling_phase():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    phase = np.array([5.0, 2.0, 0.5, -1.0, -2.5, -5.0])
+    assert measure.phase_edges(time, phase, 3).size == 0
+
+
+@pytest.mark.parametrize("change", ["long step", "short phase", "nan", "backwards", "span"])
+def test_phase_edges_fail_on_bad_input(change):
+    time = np.arange(0.0, 10.0, 0.25)
+    phase = windowed_phase([5.1], time)
+    span = 3
+    if change == "long step":
+        time, phase = np.array([0.0, 4.9, 8.5]), np.array([0.0, -0.2, 3.4])
+    elif change == "short phase":
+        phase = phase[:-1]
+    elif change == "nan":
+        phase[3] = np.nan
+    elif change == "backwards":
+        time = time[::-1]
+    elif change == "span":
+        span = 0
+    with pytest.raises(measure.MeasureError):
+        measure.phase_edges(time, phase, span)
+
+
 # pattern removal
 
 def test_remove_pattern_alignment_by_hand():

@@ -1,3 +1,6 @@
+import re
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -73,3 +76,26 @@ def test_good_run_gives_its_figures(tmp_path):
     deck = "passing measure\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a 0 1k\n" \
            ".control\ntran 0.1n 20n\nmeas tran edge when v(a)=0.5 rise=1\n.endc\n.end\n"
     assert spice.figures(spice.run(deck, tmp_path, "pass"))["edge"] == pytest.approx(1.5e-9, rel=1e-3)
+
+
+def cpu_seconds(log):
+    found = re.fullmatch(r"ngspice cpu seconds: (\d+\.\d\d)", log.read_text().splitlines()[-1])
+    assert found, "the log does not end with the deck's CPU time"
+    return float(found.group(1))
+
+
+def test_log_keeps_the_output_and_ends_with_the_cpu_time(tmp_path):
+    deck = "passing measure\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a 0 1k\n" \
+           ".control\ntran 0.1n 20n\nmeas tran edge when v(a)=0.5 rise=1\n.endc\n.end\n"
+    printed = spice.run(deck, tmp_path, "pass")
+    assert (tmp_path / "pass.log").read_text().startswith(printed)
+    assert 0 <= cpu_seconds(tmp_path / "pass.log") < 5
+
+
+def test_decks_run_at_once_each_keep_their_own_cpu_time(tmp_path):
+    long = "long run\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 0.3u 0 1p\n.endc\n.end\n"
+    short = "short run\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda deck: spice.run(deck[1], tmp_path / deck[0], deck[0]), [("long", long), ("short", short)]))
+    assert cpu_seconds(tmp_path / "long" / "long.log") > 0.2
+    assert cpu_seconds(tmp_path / "short" / "short.log") < 0.5 * cpu_seconds(tmp_path / "long" / "long.log")

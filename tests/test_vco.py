@@ -326,3 +326,94 @@ def test_startup_record_without_the_gate_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(vco.TableError, match="xvco.gate"):
         vco.startup_figures(path)
+
+
+def test_fixed_band_holds_its_bits_and_measures_after_the_start():
+    sources, windows, stop = vco.fixed_band(6)
+    assert "vband0 band0 0 {0*vdd}" in sources and "vband1 band1 0 {1*vdd}" in sources
+    assert "vband2 band2 0 {1*vdd}" in sources and "vband3 band3 0 {0*vdd}" in sources
+    assert "pwl(" not in sources
+    assert windows == [(6, vco.START, vco.START + vco.MEASURE)]
+    assert stop == pytest.approx(vco.START + vco.MEASURE)
+
+
+@pytest.mark.parametrize("band", [-1, 16, 2.5])
+def test_fixed_band_outside_the_codes_fails(band):
+    with pytest.raises(vco.TableError):
+        vco.fixed_band(band)
+
+
+def test_level_number_spans_the_deck_levels():
+    assert vco.level_number(0.34, VDD) == pytest.approx(0)
+    assert vco.level_number(VDD - 0.34, VDD) == pytest.approx(vco.LEVELS - 1)
+    assert vco.level_number(VDD / 2 + 0.26, VDD) == pytest.approx(2.5 + 0.26 / 1.12 * 5)
+    assert vco.level_number(1.71 / 2, 1.71) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_band_takes_the_lowest_frequency_that_reaches_the_target(order):
+    at_search = {band: 2.6e9 - band * STEP for band in range(16)[::order]}
+    assert vco.search_band(at_search, 2.40e9) == 8
+    assert vco.search_band(at_search, 2.401e9) == 7
+    assert vco.search_band({3: 2.45e9, 9: 2.41e9, 5: 2.39e9}, 2.40e9) == 9
+
+
+def test_search_band_out_of_reach_fails():
+    with pytest.raises(vco.TableError):
+        vco.search_band({band: 2.3e9 for band in range(16)}, 2.40e9)
+    with pytest.raises(vco.TableError):
+        vco.search_band({}, 2.40e9)
+
+
+def test_search_band_agrees_with_the_preset_of_a_whole_table():
+    table = linear_table()
+    vsearch = VDD / 2 + vco.SEARCH_OFFSET
+    at_search = {band: vco.frequency(table, band, vsearch) for band in range(16)}
+    for target in (2.34e9, 2.40e9, 2.46e9):
+        assert vco.search_band(at_search, target) == vco.preset(table, target, VDD)[0]
+
+
+def test_deck_gets_its_levels_and_fails_without_their_records(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(vco.spice, "compose", lambda body, params=None, includes=(): (params, includes))
+    monkeypatch.setattr(vco.spice, "run", lambda text, folder, name: decks.append(text) or "")
+    sources, windows, stop = vco.fixed_band(3)
+    with pytest.raises(vco.TableError, match="vco_level0.raw"):
+        vco.simulate(tmp_path, [0, 2.5], sources, windows, stop)
+    params, includes = decks[0]
+    assert (params["levels"], params["low"], params["references"]) == (vco.LEVELS, vco.LEVEL_LOW, 0)
+    schedule = includes[0].read_text()
+    assert ".csparam runs=2" in schedule and ".csparam level_1=2.5" in schedule
+    assert "vband1 band1 0 {1*vdd}" in schedule
+
+
+def test_measure_compares_the_ideal_runs_over_the_first_windows(monkeypatch, tmp_path):
+    table = linear_table()
+    levels = table[0][0]
+    read = []
+
+    def simulate(folder, numbers, sources, windows, stop, references=False):
+        for level in range(len(levels)):
+            (tmp_path / f"vco_level{level}.raw").write_text("")
+        for level in vco.REFERENCE_LEVELS:
+            (tmp_path / f"vco_ideal{level}.raw").write_text("")
+        return "vctrl_cap = 7e-12\n", [tmp_path / f"vco_level{level}.raw" for level in range(len(levels))]
+
+    def rows(path, windows):
+        read.append((path.name, [band for band, _, _ in windows]))
+        level = 2 if path.name == "vco_ideal2.raw" else 4 if path.name == "vco_ideal4.raw" else int(path.stem[9:])
+        # the ideal source runs 1 ppm fast at level 2 and 3 ppm slow at level 4
+        scale = {"vco_ideal2.raw": 1 + 1e-6, "vco_ideal4.raw": 1 - 3e-6}.get(path.name, 1.0)
+        return [{"band": band, "vctrl": levels[level], "freq": table[band][1][level] * scale, "ripple": 1e-3,
+                 "swing": 0.8, "cm": 1.1, "power": {"vco": 4e-3, "cml": 1e-3, "buf": 8e-3}} for band in
+                [band for band, _, _ in windows]]
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    monkeypatch.setattr(vco, "read_level", rows)
+    monkeypatch.setattr(vco.spice, "read_raw", lambda path: {"v(vddvco)": np.full(3, VDD)})
+    found = vco.measure(tmp_path)
+    assert ("vco_ideal2.raw", vco.ORDER[:vco.REFERENCE_WINDOWS]) in read
+    assert found["vco_ripple_shift_ppm"] == pytest.approx(3, rel=1e-3)
+    assert found["vctrl_cap_ff"] == pytest.approx(7000)
+    assert vco.read_table(tmp_path / "vco_table.csv")[5][1] == pytest.approx(table[5][1], rel=1e-6)
+    assert "vco_ripple_shift_ppm" not in vco.measure(tmp_path, references=False)

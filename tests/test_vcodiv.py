@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench import loop
-from model import behavioural, spice, waves
+from model import behavioural, measure, spice, waves
 
 VDD = 1.8
 F0 = 2.43e9
@@ -39,7 +39,7 @@ def word_sources(words, edges):
 
 
 def run(folder, model, words, vctrl=V0, cycles=200, edges=None, osdi=None):
-    """The model alone with an ideal vctrl; returns the div and divclk rising edges and the vectors."""
+    """The model alone with an ideal vctrl; returns the divider edges, div's rising and falling crossings and the vectors."""
     if edges is None:
         edges = ideal_edges(words, cycles)
     stop = edges[cycles - 1] + 5 / F0 if len(words) > 1 else START + (31 + 32 * cycles) / F0
@@ -48,7 +48,7 @@ def run(folder, model, words, vctrl=V0, cycles=200, edges=None, osdi=None):
         f"vvctrl vctrl 0 {vctrl}",
         f"vrestart restart 0 pwl(0 {VDD} {RELEASE} {VDD} {RELEASE + RAMP} 0)",
         word_sources(words, edges),
-        "ndivider vctrl restart p3 p2 p1 p0 div divclk modulus vcodiv",
+        "ndivider vctrl restart p3 p2 p1 p0 div modulus phase vcodiv",
         f".model vcodiv vcodiv f0={F0} kvco={KVCO} v0={V0} vdd={VDD}",
         "cdiv div 0 20f",
         ".options method=trap",
@@ -63,9 +63,10 @@ def run(folder, model, words, vctrl=V0, cycles=200, edges=None, osdi=None):
     ]) + "\n"
     spice.run(deck, folder, "vcodiv")
     wave = spice.read_raw(folder / "vcodiv.raw")
-    div = waves.crossings(wave["time"], wave["v(div)"], VDD / 2)
-    divclk = waves.crossings(wave["time"], wave["v(divclk)"], VDD / 2)
-    return div, divclk, wave
+    div = measure.phase_edges(wave["time"], wave["v(phase)"], loop.PHASE_SPAN)
+    crossings = (waves.crossings(wave["time"], wave["v(div)"], VDD / 2, "rise"),
+                 waves.crossings(wave["time"], wave["v(div)"], VDD / 2, "fall"))
+    return div, crossings, wave
 
 
 def ideal_edges(words, cycles, frequency=F0):
@@ -75,7 +76,7 @@ def ideal_edges(words, cycles, frequency=F0):
 
 
 def test_fixed_word_gives_edges_every_modulus(tmp_path, model):
-    div, divclk, _ = run(tmp_path, model, [8])
+    div, _, _ = run(tmp_path, model, [8])
     assert div.size >= 201
     edges = div[:201]
     expected = edges[0] + 24 * np.arange(201) / F0
@@ -105,10 +106,16 @@ def test_control_voltage_moves_the_frequency_by_kvco(tmp_path, model):
 
 def test_first_cycle_after_restart_counts_31(tmp_path, model):
     for word in (4, 12):
-        div, divclk, _ = run(tmp_path / f"{word}", model, [word], cycles=3)
+        div, _, _ = run(tmp_path / f"{word}", model, [word], cycles=3)
         assert (div[0] - START) * F0 == pytest.approx(31, abs=0.001)
         assert (div[1] - div[0]) * F0 == pytest.approx(16 + word, abs=1e-4)
-        assert (divclk[:2] - div[:2]) * F0 == pytest.approx([1, 1], abs=0.01)
+
+
+def test_div_is_high_for_one_vco_cycle_from_each_edge(tmp_path, model):
+    div, (rises, falls), _ = run(tmp_path, model, [8], cycles=20)
+    assert rises.size == falls.size == div.size
+    assert (rises - div) * F0 == pytest.approx(np.zeros(div.size), abs=0.02)
+    assert (falls - div) * F0 == pytest.approx(np.ones(div.size), abs=0.02)
 
 
 def test_missing_model_fails(tmp_path, model):

@@ -17,46 +17,47 @@ The analog blocks are hand-written SPICE subcircuits on the PDK's devices, one b
 
 ## Results
 
-The block, model and pfdcp figures below come from single-bench runs on the schematics with estimated wire loads at commit 539158d (`signoff sim signoff/kemfracsyn.toml blocks --corner tt,ss,ff`, `pfdcp` the same way). A run of `.ci/run` at commit d4456eb, on the same circuits, read the same figures at tt and ss except the reference spur (-145.7 and -135.3 dBc, from the pfdcp deck's secant step now taken through its last two runs). The loop figures come from a run of `.ci/run` at commit cb4cb7e, which was stopped when its transistor run at ff stalled in its operating point (see below), so ff has no loop figures from the bench as it stands. The settling and model runs are the same at d4456eb; the transistor run then started its tank with a kick, which it no longer does. No block is drawn yet, so none comes from an extracted layout. Bandwidth, peaking, jitter, fractional spur and lock time come from the model, fed by the block benches of the same corner. Jitter is an estimate from device noise (.noise) and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis.
+The block and model figures below come from single-bench runs on the schematics with estimated wire loads at commit 5a92118, the first with the oscillator bench fed by the bias block (`signoff sim signoff/kemfracsyn.toml blocks --corner tt,ss,ff`). The pfdcp figures come from runs at commit 539158d, whose detector and pump are unchanged. The loop figures at tt and ff come from `signoff sim signoff/kemfracsyn.toml loop` runs at commit 5a92118, which still had the settling deck of main before its CPU changes. At ss only the transistor run was made at that commit, driven outside `signoff sim` with the blocks bench's ss figures, and the settling and model figures at ss come from a loop bench run at commit 73c3da5 on the oscillator bench with ideal currents. No block is drawn yet, so none comes from an extracted layout. Bandwidth, peaking, jitter, fractional spur and lock time come from the model, fed by the block benches of the same corner. Jitter is an estimate from device noise (.noise) and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest output frequency (band 15, vctrl 0.35 V) | 2.34 GHz or lower | 2.190 | 2.088 | 2.303 | oscillator bench, schematic |
-| Highest output frequency (band 0, vctrl vdd - 0.35 V) | 2.46 GHz or higher | 2.620 | 2.508 | 2.741 | oscillator bench, schematic |
-| Overlap of adjacent bands | 25% or more | 61.2 | 54.3 | 63.7 | oscillator bench, schematic |
-| Oscillator phase noise at 1 MHz | -112 dBc/Hz or lower | -122.3 | -120.5 | -120.9 | oscillator noise and impulse sensitivity, estimate |
-| Reference spur | -45 dBc or lower | -145.2 | -131.1 | -132.1 | pump bench in lock with the oscillator's gain, schematic |
-| Closed-loop bandwidth, every band | 0.28 to 0.56 MHz | 0.348 | 0.304 | 0.475 | model |
-| Peaking, every band | 2 dB or less | 1.59 | 1.53 | 1.76 | model |
-| Jitter, 10 kHz to 50 MHz, worst target | 1.5 ps or less | 0.67 | 0.66 | 0.84 | model, estimate |
-| Fractional spur, worst of the fraction set | -40 dBc or lower | -61.1 | -56.2 | -53.1 | model with the measured charge against phase |
-| Lock time from enable, worst target | 20 µs or less | 16.6 | 18.8 | 18.0 | model with the logic's RTL |
-| Relock after a step across the range | 20 µs or less | 16.1 | 17.9 | 16.6 | model with the logic's RTL |
+| Lowest output frequency (band 15, vctrl 0.35 V) | 2.34 GHz or lower | 2.190 | 2.088 | 2.300 | oscillator bench, schematic |
+| Highest output frequency (band 0, vctrl vdd - 0.35 V) | 2.46 GHz or higher | 2.622 | 2.514 | 2.731 | oscillator bench, schematic |
+| Overlap of adjacent bands | 25% or more | 61.4 | 56.3 | 63.0 | oscillator bench, schematic |
+| Kvco, highest | 70 MHz/V or less | 64.3 | 69.7 | 67.1 | oscillator bench, schematic |
+| Even-harmonic ripple on vctrl | 8 mV or less | 6.28 | 3.70 | 9.40 (unmet) | oscillator bench, schematic |
+| Oscillator phase noise at 1 MHz | -112 dBc/Hz or lower | -122.3 | -120.8 | -120.8 | oscillator noise and impulse sensitivity, estimate |
+| Reference spur | -45 dBc or lower | -145.6 | -135.1 | -132.3 | pump bench in lock with the oscillator's gain, schematic |
+| Closed-loop bandwidth, every band | 0.28 to 0.56 MHz | 0.352 | 0.287 | 0.462 | model |
+| Peaking, every band | 2 dB or less | 1.58 | 1.55 | 1.80 | model |
+| Jitter, 10 kHz to 50 MHz, worst target | 1.5 ps or less | 0.66 | 0.65 | 0.91 | model, estimate |
+| Fractional spur, worst of the fraction set | -40 dBc or lower | -61.0 | -56.1 | -53.1 | model with the measured charge against phase |
+| Lock time from enable, worst target | 20 µs or less | 18.0 | 18.4 | 18.0 | model with the logic's RTL |
+| Relock after a step across the range | 20 µs or less | 16.1 | 17.8 | 15.6 | model with the logic's RTL |
 | Pump charge against phase, bend over ±0.85 ns, normal mode | 0.1 fC or less | 0.049 | 0.032 | 0.068 | pump bench, schematic |
 | The same in gear | 0.1 fC or less | 0.65 (unmet) | 1.50 (unmet) | 1.03 (unmet) | pump bench, schematic |
 | Pump UP/DN mismatch in gear | 2% or less | 0.63 | 1.99 | 0.39 | pump bench, schematic |
 | Detector reset overlap | 415 to 750 ps | 525 | 659 | 423 | detector bench, schematic |
 | Static phase error | 30 ps or less | 2.3 | 11.7 | 12.4 | pfdcp deck, schematic |
 | Static phase error, ten mismatch samples at tt | 30 ps or less | 24.1 (worst) | | | pfdcp deck, schematic |
-| Phase error from its final value, last 20 cycles | 20 ps or less | 0.10 | 0.16 | not run | settling run, schematic and behavioural |
-| Drift over the last 2 µs | 1 ppm or less | 0.17 | 0.30 | not run | settling run, schematic and behavioural |
-| Wander after settling, peak to peak | | 0.21 ps | 0.12 ps | not run | settling run, schematic and behavioural |
-| Model against the settling run, same start | 20% or less | 8.5 | 7.0 | not run | model run against the settling run |
-| Divider cycles miscounted | 0 | 0 | 0 | not run | settling and transistor runs |
-| Pull on a 100 ps error in ten cycles | 1 ps or more | 1.68 | 0.94 (unmet) | not run | transistor run, schematic, read from vctrl |
-| Power, output loaded | 90 mW or less | 16.6 | 13.5 | not run | transistor run, schematic |
+| Phase error from its final value, last 20 cycles | 20 ps or less | 0.06 | 0.12 | 0.25 | settling run, schematic and behavioural |
+| Drift over the last 2 µs | 1 ppm or less | 0.24 | 0.30 | 0.10 | settling run, schematic and behavioural |
+| Model against the settling run, same start | 20% or less | 8.6 | 6.9 | 10.7 | model run against the settling run |
+| Divider cycles miscounted | 0 | 0 | 0 | 0 | settling and transistor runs |
+| Pull on a 100 ps error in ten cycles | 1 ps or more | 1.13 | 0.82 (unmet) | 1.95 | transistor run, schematic, read from vctrl |
+| Power, output loaded | 90 mW or less | 16.1 | 13.0 | 20.2 | transistor run, schematic |
 
 The loop bench first runs the oscillator, pump, filter and bias benches of its corner, which set the band, the preset control voltage, the oscillator gain, the pump code and the linear loop. Three runs then follow, each in a process of its own, because none needs another's result.
 
-- The settling run has the detector, pump, filter and bias on transistors around a behavioural oscillator and divider fitted to the corner's oscillator bench (model/vcodiv.va). The model counts the oscillator's phase, so the run carries no VCO waveform, and its reference has tanh edges with no breakpoints. It starts 100 ps from the lock point and lasts four slow time constants of the corner's linear loop, or longer where the linear loop's own response would still drift by 0.25 ppm over its last two microseconds.
+- The settling run has the detector, pump, filter and bias on transistors around a behavioural oscillator and divider fitted to the corner's oscillator bench (model/vcodiv.va). The model counts the oscillator's phase, so the run carries no VCO waveform, and its reference has tanh edges with no breakpoints. The modulator's word reaches the model through sources that follow the bit-exact pattern of model/mash.py, so the deck holds no XSPICE device, and every cycle's count is checked against that pattern. It starts 100 ps from the lock point and lasts four slow time constants of the corner's linear loop, or longer where the linear loop's own response would still drift by 0.25 ppm over its last two microseconds.
 - The model run is the behavioural loop (model/loop.cir) with the same oscillator gain, pump current and filter, started 100 ps from its own lock point and run for the same length.
 - The transistor run has every block on transistors for ten reference cycles in one ngspice run. It stops 20 ns after the divider's release with the pump off, the bench predicts the next divider edges and answers with a script that moves the reference's phase and enables the pump half a period before the first compared edge, and the run resumes. The pull on the 100 ps error (loop_correction_ps) is read from vctrl: its change since the enable, integrated and scaled by the corner's Kvco over the locked frequency, over the last three of the ten cycles.
 
 The settling run's final value is the mean of its last microsecond, with nothing extrapolated, and lock_error_ps is the largest distance from it over the last 20 reference cycles. The slope of a straight line over the last two microseconds is printed as lock_drift_ppm, and what the line leaves as lock_wander_ps. model_error_pct is the largest difference between the settling run's and the model's step responses, each taken from its own final value and scaled by its own start. doc/plots/lock_tt.png shows the settling run's response at tt with the model's over it.
 
-In that run the settling run took 36.7, 42.9 and 33.9 CPU minutes at tt, ss and ff, the transistor run 6.7 and 5.6 at tt and ss, and the model run 1.0, 1.2 and 0.8. The loop bench therefore needs about 50 CPU minutes a corner against the 30 that the architecture gives it, and CI's total is over its budget (see signoff/pending). In the transistor runs the oscillator starts about 770 ppm from the frequency that the oscillator bench's table gives at the preset (slow at tt, fast at ss), which alone moves the error by about 76 ps over the ten cycles, and loop_correction reads below its row at ss. The transistor deck steps at a fiftieth of the VCO period and the oscillator bench at 7 ps, and trapezoidal integration alone would make the loop's oscillator about 370 ppm slower for that. The cause of the rest, and of the fast offset at ss, is not found yet.
+In the runs at commit 5a92118 the settling run took 43.6 and 36.9 CPU minutes at tt and ff, the transistor run 6.6, 8.0 and 8.2 at tt, ss and ff, and the model run about 1. The settling deck has since lost its XSPICE device and its forced points and runs at trtol=1.5 with device bypass (doc/notes/loop-settle-cpu.md), and a loop bench run at ff at commit c56fa97 took 17.3 CPU minutes for its 10.2 µs settling run, with every loop row met (lock error 0.28 ps, model agreement 10.1%). CI's total is still over its budget (see signoff/pending). The oscillator in the transistor runs used to start about 770 ppm from the frequency that the oscillator bench's table gives at the preset. Three faults of the benches caused it, each described in its own note: the oscillator bench fed the oscillator from ideal currents where the loop feeds it from the bias block, both decks started the oscillator from the operating point with its start-up bypass already open, and the transistor deck stepped at 8.19 ps against the oscillator bench's 7 ps. With these mended, the free oscillator before the pump's enable reads 203 ppm fast at tt, 211 ppm fast at ss and 26 ppm fast at ff (loop_free_offset_ppm, transistor run on the schematic), which is the table's own error at the preset. loop_correction then reads 1.13 ps at tt, 0.815 ps at ss and 1.95 ps at ff, where the linear loop of each corner pulls 1.28, 0.80 and 2.17 ps over the same ten cycles, so the miss at ss belongs to the loop's gain at ss. The ss figures come from the loop bench's transistor run driven outside `signoff sim` with the blocks bench's ss figures. At ff the whole loop bench met every row (lock error 0.25 ps, drift 0.10 ppm, model agreement 10.7%, no miscounted cycle, 20.2 mW).
 
-The jitter budget at each corner, in rad² at the output from 10 kHz to 50 MHz, with each source through its own loop transfer function (model, estimate):
+The jitter budget at each corner, in rad² at the output from 10 kHz to 50 MHz, with each source through its own loop transfer function (model, estimate, blocks bench runs at commit 539158d with the oscillator bench on ideal currents):
 
 | Source | Architecture's budget | tt | ss | ff |
 |---|---|---|---|---|
@@ -69,7 +70,7 @@ The jitter budget at each corner, in rad² at the output from 10 kHz to 50 MHz, 
 
 The divider and detector's own noise is not estimated yet. The modulator's limit-cycle spur with the held bit cleared is -69.6 dBc at tt, and -101.2 dBc with it set. doc/plots/phase_noise_tt.png shows the phase noise by source at tt.
 
-The whole loop on transistors was run once at tt outside the sign-off, on the circuits of commit e105f35 with its single loop enable held high from the operating point, band 6, pump code 5, vctrl preset to 1.092 V, the divider released at 150 ns and the first compared edge 100 ps from the lock point. It was ended 6.03 µs after the pump's enable, after 137 CPU minutes. Before the enable the oscillator ran 769 ppm below the locked frequency and was still drifting up by about 10 ppm in 20 ns. The loop raised vctrl by 31 mV in the first 1.75 µs while the corrected error rose to about 480 ps near 1 µs and then fell. It miscounted none of 602 divider cycles and drew 16.4 mW over its last microsecond with the output loaded. It had not settled: the drift over the last 2 µs is -56.6 ppm, the lock error over the last 20 cycles 20.6 ps from the mean of the last microsecond, and the wander 15.2 ps peak to peak, and vctrl kept falling by 0.3 to 0.4 mV every 100 ns to the end, which reads as the oscillator speeding up at a fixed control. doc/plots/lock_whole_tt.png shows the run. `make loop-whole` runs the same start with the separate enables, the divider released at 130 ns, for 6.5 µs past the enable, which takes two to three CPU hours.
+The whole loop on transistors was run once at tt outside the sign-off, on the circuits of commit e105f35 with its single loop enable held high from the operating point, band 6, pump code 5, vctrl preset to 1.092 V, the divider released at 150 ns and the first compared edge 100 ps from the lock point. It was ended 6.03 µs after the pump's enable, after 137 CPU minutes. Before the enable the oscillator ran 769 ppm below the locked frequency and was still drifting up by about 10 ppm in 20 ns. The loop raised vctrl by 31 mV in the first 1.75 µs while the corrected error rose to about 480 ps near 1 µs and then fell. It miscounted none of 602 divider cycles and drew 16.4 mW over its last microsecond with the output loaded. It had not settled: the drift over the last 2 µs is -56.6 ppm, the lock error over the last 20 cycles 20.6 ps from the mean of the last microsecond, and the wander 15.2 ps peak to peak, and vctrl kept falling by 0.3 to 0.4 mV every 100 ns to the end, which reads as the oscillator speeding up at a fixed control. doc/plots/lock_whole_tt.png shows the run. `make loop-whole` runs the same start with the separate enables, the start-up bypass on at the start, 7 ps steps and the divider released at 130 ns, for 6.5 µs past the enable, which takes two to three CPU hours.
 
 ## Tools
 

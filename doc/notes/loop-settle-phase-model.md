@@ -4,13 +4,13 @@ The settling run used to carry the behavioural oscillator's 2.4 GHz clock into a
 
 ## Operation
 
-The oscillator's phase is kept in VCO cycles, as f0 times the time since release plus the integral of kvco (vctrl - v0), so the integrated state stays small. Two registers, one for even and one for odd divider cycles, each hold the VCO count at which their cycle starts (modulo 64) and its modulus. A divider edge falls where the phase reaches the start of the next cycle, so the edge time is exact for any sequence of moduli and needs no blending across the crossing. div is high for the first VCO cycle of a divider cycle and divclk for the second.
+The oscillator's phase is kept in VCO cycles, as f0 times the time since release plus the integral of kvco (vctrl - v0), so the integrated state stays small. Two registers, one for even and one for odd divider cycles, each hold the VCO count at which their cycle starts (modulo 64) and its modulus. A divider edge falls where the phase reaches the start of the next cycle, so the edge time is exact for any sequence of moduli and needs no blending across the crossing. div is high for the first VCO cycle of a divider cycle. The model has no divclk, because the settling deck drives p from sources (see the note on the settling run's CPU time).
 
-A register is loaded while the other register's cycle is between 6 and 14 VCO cycles old. It takes its modulus from p, which the word launched at the divclk after the previous edge has set by then, and its start from the other register's start and modulus. Each register bit is an internal node that tracks its target through a 0.2 ns time constant while its window is open and holds while it is closed. Every bit is read through a threshold that saturates to exactly 0 or 1, and all bits that change move along the same exponential, so a register passes straight from its old value to its new one. Everything a register drives is gated off while it loads.
+A register is loaded while the other register's cycle is between 6 and 14 VCO cycles old. It takes its modulus from p, which must hold the word of the cycle after next all through the window, and its start from the other register's start and modulus. Each register bit is an internal node that tracks its target through a 0.2 ns time constant while its window is open and holds while it is closed. Its storage is 1e-18 F, so that its current drops below abstol soon after a load and the load sets no time steps. Every bit is read through a threshold that saturates to exactly 0 or 1, and all bits that change move along the same exponential, so a register passes straight from its old value to its new one. Everything a register drives is gated off while it loads.
 
 Restart holds the phase 3 VCO cycles into an odd cycle of modulus 34, so the first edge after release comes 31 VCO cycles after the middle of the restart ramp, as with the transistor chain. The modulus output carries the modulus in use, and the bench reads it in the middle of each divider cycle as that cycle's count.
 
-Time points are placed 0.1 ps either side of every edge of div and divclk and in the middle of each pulse, so an edge read by interpolation lies within a few fs of the model's. The reference is a second module (reference) with tanh edges of the same 10-90% time as a 200 ps ramp. It bounds the step to trise/8 across its rising edge and trise/4 across its falling one, and puts no breakpoint in the run.
+The model bounds the step to 0.1 VCO cycle from 0.2 VCO cycle before each rise of div to 0.2 after its fall, so the detector sees every pulse, and puts no point on an edge. The phase output runs through zero at every divider edge at one unit a VCO cycle and rests at 5 away from the edges. The bench reads each edge from it by linear interpolation between the two points around the crossing, which must both lie within 3 of zero. The reference is a second module (reference) with tanh edges of the same 10-90% time as a 200 ps ramp. It bounds the step to trise/8 across its rising edge and trise/4 across its falling one, and puts no breakpoint in the run.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -18,12 +18,12 @@ Time points are placed 0.1 ps either side of every edge of div and divclk and in
 | restart | in | holds the divider while high |
 | p3 to p0 | in | modulus word, 16 + p, read through vdd/2 |
 | div | out | detector input, high for one VCO cycle from each divider edge |
-| divclk | out | modulator clock, one VCO cycle after div |
 | modulus | out | modulus of the cycle in progress, in volts |
+| phase | out | VCO cycles from the nearest divider edge within 4 of it, 5 elsewhere |
 
 ## Hazards met
 
-A point placed only just past a div edge sometimes landed a few fs short of it, and the next point came after the pulse had ended, so a whole div pulse was lost. The guard points on both sides of each edge replaced it.
+A point placed only just past a div edge sometimes landed a few fs short of it, and the next point came after the pulse had ended, so a whole div pulse was lost. Guard points 0.1 ps either side of each edge replaced it, and the phase output has since replaced the guard points.
 
 ngspice takes the steps across the restart ramp by backward Euler, which moved the integral of the restart input by half a step, 0.4 to 1.4 ps from run to run. The start run and the settling run then began up to 1.4 ps apart. Restart is now taken as a smooth step over the middle tenth of its swing under 0.02 ps steps, which costs about 650 time points once in each run. A constant 0.1 ps advance of every edge against the ideal remains in the model's own test and is not explained.
 

@@ -5,3 +5,5 @@ With the phase-counting divider model in place, the settling run still took abou
 `set xtrtol=7` in the control section restores the default. Over 2 µs at tt it cut the time points a microsecond from 29,700 to 20,600, but the corrected error then moved from the run at trtol=1 by up to 1.7 ps, and by up to 2.5 ps at xtrtol=3, against about 1 ps allowed between the settling deck and its predecessor. At xtrtol=14 it ended 18 ps away. The settling deck therefore keeps trtol at 1.
 
 At trtol=7 the steps no longer resolved every edge by themselves. A behavioural source with tanh edges was stepped over, which placed reference edges up to 300 ps from where they belong, and the loop slipped half a reference period within a microsecond. The reference is therefore a Verilog-A module that bounds the step across its edges, and the divider model places its own time points around each edge of div and divclk.
+
+The settling deck has since lost its XSPICE devices and sets trtol=1.5 with device bypass in its own options, for the reasons given in the note on the settling run's CPU time.

@@ -49,7 +49,7 @@ At tt the bench gave 1.59187 dB, as did the blocks bench of the same commit. Wit
 
 ### Subsets of the blocks bench
 
-A subset of the blocks bench (the loop bench's oscillator, pump and filter, and the loop-gain bench) feeds another model, which reads neither the pump's charge against phase, its lock ripple, nor the oscillator's ideal-source runs. A subset now leaves all three out, which saves two of the oscillator's eight transient runs (about 21 s at tt) and the lock ripple's detector-and-pump deck (42 s at tt). The reference spur, which needs the ripple, is computed only in the whole blocks bench. The loop bench's `python3 -m bench.loop` is unchanged and takes this saving at every corner.
+A subset of the blocks bench (the loop bench's oscillator, pump and filter, and the loop-gain bench) feeds another model, which reads neither the pump's charge against phase, its lock ripple, nor the oscillator's ideal-source runs. A subset now leaves all three out, which saves two of the oscillator's eight transient runs (about 21 s at tt) and the lock ripple's detector-and-pump deck (42 s at tt). The reference spur, which needs the ripple, is computed only in the whole blocks bench. The loop bench's `python3 -m bench.loop` took this saving at every corner, and its block part has since been cut further (Block parts of the loop and loop-gain benches).
 
 ### Filter rows
 
@@ -105,6 +105,94 @@ The ff corner was not run here and is taken at the ss figure. The loop bench is 
 
 With the loop bench at its last 37 minutes a corner the totals are 200 and 188. On 8 cores the faults now end with the loop-gain run of 4 to 6 minutes in place of a blocks run of 12 to 15, and the specification's runs end with the slowest corner of the loop bench, or of the blocks bench (15 minutes at ss) once the loop bench is faster than that.
 
+## Block parts of the loop and loop-gain benches
+
+### Loop bench
+
+The loop bench's runs read only the filter's values, the pump's reference current from the bias, the preset band with its control voltage and gain, the varactors' capacitance on vctrl and the pump's current at the code chosen from that gain. Its block part now runs only these:
+
+| Part | Before | After |
+|---|---|---|
+| oscillator | six control levels of every band, 193,590 time points | every band at vsearch (32,265 points), then the chosen band alone at the six levels for 30 ns each (6 x 4,321 points) |
+| pump | 64 ramps and three operating points | the chosen code's two ramps with gear off, and the operating points |
+| filter | dc and ac points, then the 9.2 µs hold sequence | dc and ac points |
+| bias | 37 µs of start-ups and presets, 37,108 points | the first 6 µs, 6,048 points, which hold the pump reference read at 5.9 µs |
+
+The preset band is the one with the lowest frequency at vsearch that still reaches the target, as in the table's preset, but the frequencies are read from the run at vsearch in place of the table's interpolation. The control voltage and gain are then read from the chosen band's own six points with the same interpolant as the table. The filter values, the pump reference, the pump current at the code and vctrl_cap_ff are identical to those of the whole benches.
+
+The single-band runs read the oscillator 25 ns after its start, as the table reads band 0, while the table reads the other bands up to 200 ns after the start. The oscillator is still drifting then. Band 6 alone at level 3 at tt read 2.424984 GHz at 25 ns, 2.425431 GHz at 77 ns and 2.425466 GHz at 120 ns, against the table's 2.425125 GHz at 77 ns after four band steps. The settings therefore move:
+
+| Corner | Band | Pump code position, table | Pump code position, single band | vstart (V), table | vstart (V), single band | Kvco (MHz/V), table | Kvco (MHz/V), single band |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | 5.358 | 5.366 | 1.09157 | 1.09516 | 61.705 | 61.663 |
+| ss | 2 | 3.065 | 3.037 | 1.02873 | 1.02354 | 66.375 | 66.544 |
+| ff | 11 | 7.515 | 7.493 | 1.19079 | 1.20236 | 58.801 | 58.922 |
+
+The code position is the pump current that the loop gain asks for, in code steps, and the code is its nearest whole number. At ff the single band's gain would move the code from 8 to 7. The gain of the single band's curve stood up to 0.25% from the table's at these corners, so a gain that puts the code within 0.5% of a rounding edge now runs the whole oscillator table as before, and the band, vstart and Kvco are then the table's. At tt and ss the band and the code are unchanged. The settling and model runs take vstart as their own lock point and Kvco as their gain. The new vstart sets the transistor run's oscillator about 90 ppm faster at tt and 140 ppm slower at ss, in both cases towards the locked frequency from the 769 ppm below it (tt) and 764 ppm above it (ss) at which that run started (kemfracsyn, Results). The loop bench itself was not run here, so its figures with these settings are not measured.
+
+CPU seconds of the block part. The tt columns were measured side by side under a load of about 5. The ss and ff columns before the change are the same decks' parts of the whole blocks runs below, with the oscillator at its six levels' share of its time points (0.907).
+
+| Part | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| oscillator | 266.1 | 87.5 | 249.9 | 76.9 | 298.6 | 335.7 |
+| pump | 33.6 | 3.7 | 32.9 | 2.7 | 39.5 | 1.9 |
+| filter | 43.3 | 7.2 | 42.1 | 6.8 | 48.2 | 5.5 |
+| bias | 30.5 | 5.9 | 31.3 | 6.3 | 25.3 | 7.0 |
+| Python | 3.4 | 2.3 | | 2.2 | | 2.4 |
+| whole block part | 377.0 | 106.8 | about 359 | 95.0 | about 415 | 352.7 |
+
+After the change the oscillator takes 47.9, 43.5 and 31.6 s at vsearch and 39.6, 33.4 and 34.3 s for the chosen band at tt, ss and ff, and at ff the whole table adds 269.9 s. The ff run gave the table's band, vstart, Kvco and code 8. The tt run was made at commit bf2e7ad, and the ss and ff runs at 9966a3f and ac382d9 (load of 5 to 7), which run the same decks.
+
+### Loop-gain bench
+
+The loop-gain bench needs the whole oscillator table, but only the pump's currents with gear off, the filter's values and the pump reference. It now runs the pump's 32 ramps with gear off, the filter's dc and ac points alone and the first 6 µs of the bias deck. Both forms were run at tt side by side under a load of about 5, and every one of the 45 figures that both print read the same, peaking_db 1.59187 dB among them.
+
+| Part | Before (s) | After (s) |
+|---|---|---|
+| oscillator | 246.9 | 253.9 |
+| pump | 23.5 | 11.9 |
+| filter | 29.8 | 5.7 |
+| bias | 26.7 | 3.8 |
+| whole bench, with Python and the sign-off command | 332.7 | 280.5 |
+
+The oscillator's six levels are now nine tenths of this bench.
+
+### CPU time in each deck's log
+
+Every ngspice log now ends with `ngspice cpu seconds:`, the CPU time of that process alone, read with wait4 when the process is reaped. The lock runs start two decks at once from threads of one process, so a count of all the process's children over one deck's run would give that deck part of the other's time.
+
+## Blocks and divider benches at commit 9966a3f
+
+These runs read every ngspice deck's own CPU time from its log. They were made under a load of 5 to 7 on the 8 cores, in a copy of the project whose lock model ran its decks one at a time in place of two. The blocks run at tt read all 152 figures exactly as the run at b777d16 did, apart from lock_cpu_s. The run at b777d16 compiled the lock model's libraries on its way, about 70 CPU seconds that `make test` spends in CI, and that time is left out below.
+
+CPU seconds of the blocks bench's parts:
+
+| Part | tt, b777d16 | tt | ss | ff |
+|---|---|---|---|---|
+| oscillator: six control levels, two ideal-source runs, ac | 298.8 | 281.4 | 275.5 | 329.2 |
+| converter | 3.4 | 2.6 | 2.8 | 3.0 |
+| output buffer | 0.7 | 1.5 | 1.4 | 1.5 |
+| detector | 23.8 | 31.1 | 26.5 | 32.9 |
+| pump: 64 ramps | 32.4 | 34.5 | 32.9 | 39.5 |
+| pump: lock ripple | 52.7 | 54.8 | 54.9 | 59.5 |
+| pump: charge against phase | 191.9 | 211.6 | 211.9 | 222.4 |
+| filter | 42.5 | 44.9 | 42.1 | 48.2 |
+| bias | 29.0 | 28.4 | 31.3 | 25.3 |
+| noise budget: kicked oscillator | 79.2 | 105.0 | 112.4 | 120.9 |
+| noise budget: oscillator held at 16 states | 9.3 | 12.6 | 12.4 | 15.3 |
+| noise budget: pump, three targets | 4.0 | 3.4 | 3.7 | 3.6 |
+| lock-time model: five runs, six lockings | 158.8 | 179.9 | 175.9 | 167.4 |
+| Python and the sign-off command | about 27 | 30.4 | 30.8 | 32.5 |
+| whole bench (minutes) | about 15.9 | 17.0 | 16.9 | 18.4 |
+
+The same parts took 11.6 minutes at tt at e105f35, so the load now adds about 40% to the whole. The divider bench took 6.9, 8.0 and 7.9 CPU minutes at tt, ss and ff (tt at b777d16), of which the two walks were 218.5 and 192.9 s at tt, 234.5 and 242.4 s at ss and 221.1 and 248.8 s at ff. Every divider figure at tt read as before.
+
+Against the CI estimate above, this round takes about 4.5 CPU minutes from the loop bench's block part at tt and at ss and about 1 at ff, and 0.9 minutes from each of the two loop-gain runs (the row at tt and the filter fault), at this load. Scaled to the load of the estimate (about 0.7 of these figures), that is about 8 minutes less in all.
+
 ## What was kept
 
 The oscillator's 7 ps step gives 52 steps a cycle at the highest frequency of ff, and trap shifts an LC oscillator's frequency by about (ωh)²/12, so fewer steps would move every frequency figure by about 100 ppm. Each control level needs its 25 ns start and 8 ns after each band step, as the note on the oscillator bench's CPU time shows. The lock runs must reach 22 µs, because the flag rises 20.53 µs after enable and a lock time is resolved only 2 µs before the record ends, so a shorter run would read the 18.8 µs lock at ss as unsettled. The pump's charge-against-phase deck takes about 765 time points a cycle, set by the pump's own edges and not by its 50 ps step limit. The divider's two walks are one pass each through every ordered pair of moduli at 50 steps a clock period, as the note on the divider bench's CPU time shows.
+
+The blocks bench and the divider bench stay above the aims of 8 and 3 CPU minutes a corner. In the blocks bench no deck runs twice with the same inputs, every record ends within about 2% of the last time point that a figure reads, and the steps before each figure's window carry the state that the window measures (the oscillator's start and band settling, the pump's settling cycles, the bias's start-ups). The deck with the most breakpoints, the pump's charge against phase, needs its forced grid for the charge. What is left could be cut only by moving figures, with fewer steps a cycle, shorter settling or shorter lock runs, each against a reason above. The Python parts take about half a minute of a run at tt, of which the spur model's cycle-by-cycle loop over 270,000 reference cycles is about 12 s, and were left as they are.
+
+The divider's two walks solve about 100,000 time points each at 3 to 4 Newton iterations a point, three quarters of the time in the chain's devices. Their records run 17 clock periods past the last divider edge that they count (48 spare periods against a latency of 31), under 1% of a walk, so nothing in them can go without dropping a pair of moduli or a step of the 50 a clock period.
