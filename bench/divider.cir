@@ -49,5 +49,6 @@ cwdivclk divclk 0 50f
 .control
 run
 write divider.raw v(vdd) v(clk) v(div) v(divclk) v(restart) i(vdd)
+rusage all
 .endc
 .end
