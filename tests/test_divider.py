@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -115,3 +117,12 @@ def test_divclk_edges_not_one_a_cycle_fail(divclk):
     div = np.array([1.0, 21.0, 45.0]) * PERIOD
     with pytest.raises(divider.CountError):
         divider.divclk_delays(div, np.array(divclk) * PERIOD, PERIOD)
+
+
+def test_deck_saves_every_vector_it_writes():
+    deck = divider.DECK.read_text().lower()
+    saved = re.findall(r"^\.save (.+)$", deck, re.M)
+    written = re.findall(r"^write divider\.raw (.+)$", deck, re.M)
+    assert len(saved) == 1 and len(written) == 1
+    read = {"v(vdd)", "v(clk)", "v(div)", "v(divclk)", "v(restart)", "i(vdd)"}
+    assert set(written[0].split()) == set(saved[0].split()) == read
