@@ -44,7 +44,7 @@ cdivclk divclk 0 10f
 cwdivclk divclk 0 50f
 
 * ten steps a clk period with loose tolerances and device bypass
-* the walk is counted on edges, and the divclk delay moves by less than 0.01 period from its value at 50 steps and the default tolerances.
+* the counts come from edges, and the divclk delay stays within 0.01 period of its value at 50 steps and the default tolerances.
 .save v(vdd) v(clk) v(div) v(divclk) v(restart) i(vdd)
 .tran {1/(10*fclk)} {tstop} 0 {1/(10*fclk)}
 .options method=trap bypass=1 reltol=1e-2 abstol=1e-10 vntol=1e-4

@@ -189,10 +189,22 @@ The same parts took 11.6 minutes at tt at e105f35, so the load now adds about 40
 
 Against the CI estimate above, this round takes about 4.5 CPU minutes from the loop bench's block part at tt and at ss and about 1 at ff, and 0.9 minutes from each of the two loop-gain runs (the row at tt and the filter fault), at this load. Scaled to the load of the estimate (about 0.7 of these figures), that is about 8 minutes less in all.
 
+## Divider bench at commit 6d955dd
+
+The divider's two walks now take 10 steps a clock period in place of 50, with reltol=1e-2, abstol=1e-10, vntol=1e-4 and device bypass, and the deck saves only the six vectors that the bench reads. Each walk still passes once through every ordered pair of moduli from 20 to 28. The runs were made one corner at a time under a load of 8 to 12 on the 8 cores, before at commit ff93b08 (the earlier deck, printing `rusage all`) and after at 6d955dd, on the schematic.
+
+| Corner | Walks' ngspice CPU s, before | Walks' ngspice CPU s, after | Time points, before | Time points, after | Iterations, before | Iterations, after | Whole run, after (CPU s) |
+|---|---|---|---|---|---|---|---|
+| tt | 389.3 | 87.1 | 202,533 | 41,068 | 719,883 | 222,123 | 89.2 |
+| ss | 347.3 | 65.1 | 202,533 | 40,996 | 673,303 | 185,416 | 66.8 |
+| ff | 468.4 | 110.7 | 203,238 | 41,265 | 770,596 | 276,426 | 112.5 |
+
+No walk miscounted a cycle, and divclk_delay_periods read 1.41290, 1.55142 and 1.30274 at tt, ss and ff against 1.40846, 1.54446 and 1.30414 before. The three corners now take about 4.5 CPU minutes against about 20 before at this load. The note on the divider bench's CPU time (Divider bench: CPU time) gives each walk's figures, the steps and tolerances that were tried and a planted late swallow release that the walk still catches at 10 steps.
+
 ## What was kept
 
-The oscillator's 7 ps step gives 52 steps a cycle at the highest frequency of ff, and trap shifts an LC oscillator's frequency by about (ωh)²/12, so fewer steps would move every frequency figure by about 100 ppm. Each control level needs its 25 ns start and 8 ns after each band step, as the note on the oscillator bench's CPU time shows. The lock runs must reach 22 µs, because the flag rises 20.53 µs after enable and a lock time is resolved only 2 µs before the record ends, so a shorter run would read the 18.8 µs lock at ss as unsettled. The pump's charge-against-phase deck takes about 765 time points a cycle, set by the pump's own edges and not by its 50 ps step limit. The divider's two walks are one pass each through every ordered pair of moduli at 50 steps a clock period, as the note on the divider bench's CPU time shows.
+The oscillator's 7 ps step gives 52 steps a cycle at the highest frequency of ff, and trap shifts an LC oscillator's frequency by about (ωh)²/12, so fewer steps would move every frequency figure by about 100 ppm. Each control level needs its 25 ns start and 8 ns after each band step, as the note on the oscillator bench's CPU time shows. The lock runs must reach 22 µs, because the flag rises 20.53 µs after enable and a lock time is resolved only 2 µs before the record ends, so a shorter run would read the 18.8 µs lock at ss as unsettled. The pump's charge-against-phase deck takes about 765 time points a cycle, set by the pump's own edges and not by its 50 ps step limit. The divider's two walks are one pass each through every ordered pair of moduli, which no order of the moduli can shorten.
 
-The blocks bench and the divider bench stay above the aims of 8 and 3 CPU minutes a corner. In the blocks bench no deck runs twice with the same inputs, every record ends within about 2% of the last time point that a figure reads, and the steps before each figure's window carry the state that the window measures (the oscillator's start and band settling, the pump's settling cycles, the bias's start-ups). The deck with the most breakpoints, the pump's charge against phase, needs its forced grid for the charge. What is left could be cut only by moving figures, with fewer steps a cycle, shorter settling or shorter lock runs, each against a reason above. The Python parts take about half a minute of a run at tt, of which the spur model's cycle-by-cycle loop over 270,000 reference cycles is about 12 s, and were left as they are.
+The blocks bench stays above its aim of 8 CPU minutes a corner, and the divider bench is now under its aim of 3. In the blocks bench no deck runs twice with the same inputs, every record ends within about 2% of the last time point that a figure reads, and the steps before each figure's window carry the state that the window measures (the oscillator's start and band settling, the pump's settling cycles, the bias's start-ups). The deck with the most breakpoints, the pump's charge against phase, needs its forced grid for the charge. What is left could be cut only by moving figures, with fewer steps a cycle, shorter settling or shorter lock runs, each against a reason above. The Python parts take about half a minute of a run at tt, of which the spur model's cycle-by-cycle loop over 270,000 reference cycles is about 12 s, and were left as they are.
 
-The divider's two walks solve about 100,000 time points each at 3 to 4 Newton iterations a point, three quarters of the time in the chain's devices. Their records run 17 clock periods past the last divider edge that they count (48 spare periods against a latency of 31), under 1% of a walk, so nothing in them can go without dropping a pair of moduli or a step of the 50 a clock period.
+The divider's two walks solve about 20,500 time points each at 4.4 to 7.1 Newton iterations a point, most of the time in the chain's devices. Their records run 17 clock periods past the last divider edge that they count (48 spare periods against a latency of 31), under 1% of a walk. Going from 15 to 10 steps a period cut the iterations by only 13 to 23%, because each edge still takes about as many iterations, so fewer steps would save little.
