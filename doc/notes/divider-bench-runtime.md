@@ -38,4 +38,4 @@ A late release of swallow was planted in a copy of the ss netlist by giving the 
 | 1.85 | 18 | 11 |
 | 2 | 18 | 18 |
 
-At 2 um the two steps miscounted the same cycles, 18 in the late-word walk and 36 in the nominal walk, every one a modulus with p0 set that counted one or two too many. At 1.85 um the 11 cycles of the 10-step walk are among the 18 of the 50-step walk. With the bench's own 48 spare periods, the late-word walk at 2 um ends at both steps with 81 of the 83 div edges that it needs, so the bench fails. A word launched 5.1 ns after divclk at tt and 2.4 GHz on the 15-modulus walk of the note on a late word (Divider: a late word gives a wrong count) gave the same six wrong counts at both steps, and at 4.9 ns the 10-step walk counted right.
+At 2 um the two steps miscounted the same cycles, 18 in the late-word walk and 36 in the nominal walk, every one a modulus with p0 set that counted one or two too many. At 1.85 um the 11 cycles of the 10-step walk are among the 18 of the 50-step walk. The same change of 2 um in the tt and ff netlists made the late-word walk miscount the same 36 cycles at both steps at tt and none at either step at ff. With the bench's own 48 spare periods, the late-word walk at 2 um ends at both steps with 81 of the 83 div edges that it needs, so the bench fails. A word launched 5.1 ns after divclk at tt and 2.4 GHz on the 15-modulus walk of the note on a late word (Divider: a late word gives a wrong count) gave the same six wrong counts at both steps, and at 4.9 ns the 10-step walk counted right.
