@@ -6,7 +6,12 @@ transistors. The model run is the behavioural loop with the corner's figures,
 started as far from its lock point as the settling run. The transistor run has
 every block on transistors, started 100 ps from the lock point, for ten
 reference cycles. The three need nothing from one another, so each runs in a
-process of its own once the block benches are done."""
+process of its own once the block benches are done.
+
+Every run takes the loop as the logic sets it: the band that the search ends
+on, and the pump code that the logic's pump table holds for that band. The
+linear loop, which sets the settling run's length and the model run, takes
+that code's current as the bias feeds it."""
 
 import json
 import multiprocessing
@@ -20,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import bias, cp, lf, run, vco
-from model import behavioural, cosim, linear, loopgain, mash, spice, waves
+from model import behavioural, cosim, linear, loopgain, mash, pumptable, spice, waves
 from model import measure as measurement
 
 LOOP_DECK = Path(__file__).with_name("loop.cir")
@@ -61,9 +66,6 @@ MODEL_LEAD = 50e-9
 
 # runs of the bench at once, each one ngspice process
 JOBS = 3
-
-# share by which the chosen band's own gain may stand from the whole oscillator table's
-KVCO_SPREAD = 0.005
 
 # The settling run's models bound the steps across every edge of the reference
 # and div, so elsewhere the steps are bounded only by this.
@@ -157,18 +159,24 @@ def lock_point(first):
     return -float(np.mean(drift)) / (FREF * RATIO)
 
 
-def pump_choice(figures, gain):
-    """Pump code for the corner's gain, and the filter values of the linear loop."""
-    values = loopgain.filter_values(figures)
-    return linear.pump_code(linear.NOMINAL_LOOP_GAIN, gain, values["r1"], n=RATIO), values
+def pump_choice(band, path=pumptable.TABLE):
+    """The pump code that the logic's table holds for a band."""
+    try:
+        codes = pumptable.read(path)
+    except pumptable.PumpTableError as failure:
+        raise LoopError(f"pump table: {failure}") from failure
+    if band not in range(len(codes)):
+        raise LoopError(f"band {band!r} is not one of the pump table's 0 to {len(codes) - 1}")
+    return codes[band]
 
 
-def settings(figures, band, vstart, gain):
+def settings(figures, band, vstart, gain, code):
     """Band, control voltage, oscillator gain, pump code and linear loop of the corner.
 
-    The linear loop takes the pump's current as the bias feeds it, and every
-    filter value from the filter bench, whose C3 holds the varactors on vctrl."""
-    code, values = pump_choice(figures, gain)
+    The linear loop takes the pump's current at the code as the bias feeds it,
+    and every filter value from the filter bench, whose C3 holds the varactors
+    on vctrl."""
+    values = loopgain.filter_values(figures)
     loop = linear.Loop(icp=loopgain.pump_current(figures, code), kvco=gain, n=RATIO, **values)
     return {"band": band, "vstart": vstart, "kvco": gain, "code": code}, loop
 
@@ -617,8 +625,8 @@ def corner(folder):
     """The corner's supply, the block figures that set the runs, and what they choose.
 
     The runs need the filter's values, the pump's reference from the bias, the
-    oscillator at its lock point and the pump's current at the code chosen
-    there, so each block bench runs only that part."""
+    oscillator at the band that the search ends on and the pump's current at
+    the table's code for that band, so each block bench runs only that part."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     progress("block benches start")
     folder = Path(folder) / "blocks"
@@ -627,21 +635,11 @@ def corner(folder):
         oscillator = vco.lock_setting(folder / "vco", FREF * RATIO, vdd)
         band, vstart, gain = oscillator["band"], oscillator["vctrl"], oscillator["kvco"]
         figures["vctrl_cap_ff"] = oscillator["vctrl_cap_ff"]
-
-        # The chosen band's own curve gives a gain up to a few tenths of a percent from the
-        # whole table's, so a code within that of a rounding edge is set from the whole table.
-        if len({pump_choice(figures, gain * (1 + sign * KVCO_SPREAD))[0] for sign in (-1, 1)}) > 1:
-            progress("the pump code lies near a rounding edge, so the whole oscillator table runs")
-            figures |= vco.measure(folder / "vco" / "table", references=False)
-            table = vco.read_table(folder / "vco" / "table" / "vco_table.csv")
-            band, vstart = vco.preset(table, FREF * RATIO, vdd)
-            gain = vco.kvco(table, band, vstart)
-
-        code, _ = pump_choice(figures, gain)
+        code = pump_choice(band)
         figures |= cp.normal_currents(folder / "cp", code)
     except (lf.FilterError, bias.BenchError, vco.TableError, cp.PumpError) as failure:
         raise LoopError(f"block benches: {failure}") from failure
-    return (vdd, figures) + settings(figures, band, vstart, gain)
+    return (vdd, figures) + settings(figures, band, vstart, gain, code)
 
 
 def settle_run(folder, vdd, figures, chosen, length):

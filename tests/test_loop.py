@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from bench import loop
-from model import linear, mash, measure
+from model import linear, mash, measure, pumptable
 
 VDD = 1.8
 EDGE = 1e-12
@@ -549,13 +549,13 @@ def test_model_counts_read_the_middle_of_each_cycle():
         loop.model_counts(time, modulus, [0.0])
 
 
-def block_stand_ins(monkeypatch, calls, gain=61.7e6):
+def block_stand_ins(monkeypatch, calls, band=6, gain=61.7e6):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     filter_values = {"lf_r1_kohm": 19.5, "lf_r3_kohm": 7.1, "lf_c1_pf": 180.0, "lf_c2_pf": 6.0, "lf_c3_pf": 7.5}
     monkeypatch.setattr(loop.lf, "measure", lambda folder, sequence=True: calls.append(("lf", sequence)) or filter_values)
     monkeypatch.setattr(loop.bias, "pump_reference", lambda folder: {"bias_ibias_cp_ua": 11.0})
     monkeypatch.setattr(loop.vco, "lock_setting", lambda folder, target, vdd: calls.append(("vco", target)) or {
-        "band": 6, "vctrl": 1.095, "kvco": gain, "vctrl_cap_ff": 7090.0})
+        "band": band, "vctrl": 1.095, "kvco": gain, "vctrl_cap_ff": 7090.0})
 
     def currents(folder, code=None):
         calls.append(("cp", code))
@@ -564,16 +564,58 @@ def block_stand_ins(monkeypatch, calls, gain=61.7e6):
     monkeypatch.setattr(loop.cp, "normal_currents", currents)
 
 
-@pytest.mark.parametrize("gain", [63.0e6, 30e6])
-def test_corner_measures_the_pump_at_the_code_of_the_oscillator_gain(monkeypatch, tmp_path, gain):
+# a table whose code differs at every band and runs against the band code
+DESCENDING = [15 - band for band in range(16)]
+
+
+def table_file(tmp_path, codes):
+    path = tmp_path / "pump_table.svh"
+    path.write_text(pumptable.text(codes, "a test"))
+    return path
+
+
+@pytest.mark.parametrize("band", [2, 13])
+def test_corner_runs_the_pump_at_the_table_code_of_the_search_band(monkeypatch, tmp_path, band):
     calls = []
-    block_stand_ins(monkeypatch, calls, gain)
+    block_stand_ins(monkeypatch, calls, band=band)
+    monkeypatch.setattr(loop.pumptable, "read", lambda path: DESCENDING)
     vdd, figures, chosen, found = loop.corner(tmp_path)
-    code = linear.pump_code(linear.NOMINAL_LOOP_GAIN, gain, 19.5e3, n=loop.RATIO)
+    code = 15 - band
     assert calls == [("lf", False), ("vco", pytest.approx(loop.FREF * loop.RATIO)), ("cp", code)]
-    assert chosen == {"band": 6, "vstart": 1.095, "kvco": gain, "code": code}
+    assert chosen == {"band": band, "vstart": 1.095, "kvco": 61.7e6, "code": code}
     assert found.icp == pytest.approx(20e-6 * 4 ** (code / 15) * 1.1)
+    assert found.kvco == 61.7e6 and found.n == pytest.approx(loop.RATIO)
     assert (vdd, figures["vctrl_cap_ff"], found.c3) == (1.8, 7090.0, pytest.approx(7.5e-12))
+
+
+def test_corner_code_ignores_the_oscillator_gain(monkeypatch, tmp_path):
+    codes = []
+    for gain in (30e6, 90e6):
+        calls = []
+        block_stand_ins(monkeypatch, calls, band=6, gain=gain)
+        codes.append(loop.corner(tmp_path)[2]["code"])
+    assert codes == [pumptable.read()[6]] * 2
+
+
+def test_the_logic_table_sets_each_band(tmp_path):
+    path = table_file(tmp_path, DESCENDING)
+    assert [loop.pump_choice(band, path) for band in range(16)] == DESCENDING
+    assert loop.pump_choice(7) == pumptable.read()[7]
+
+
+@pytest.mark.parametrize("band", [-1, 16, 2.5])
+def test_band_outside_the_table_fails(tmp_path, band):
+    with pytest.raises(loop.LoopError):
+        loop.pump_choice(band, table_file(tmp_path, DESCENDING))
+
+
+def test_garbled_or_missing_table_fails(tmp_path):
+    path = tmp_path / "pump_table.svh"
+    path.write_text(pumptable.text(DESCENDING, "a test").replace("4'd9", "4'h9"))
+    with pytest.raises(loop.LoopError, match="pump table"):
+        loop.pump_choice(6, path)
+    with pytest.raises(loop.LoopError, match="pump table"):
+        loop.pump_choice(6, tmp_path / "none.svh")
 
 
 def test_corner_with_a_failed_block_fails(monkeypatch, tmp_path):
@@ -585,30 +627,6 @@ def test_corner_with_a_failed_block_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.vco, "lock_setting", missing)
     with pytest.raises(loop.LoopError, match="band 6"):
         loop.corner(tmp_path)
-
-
-def gain_at_code_edge(code, r1=19.5e3):
-    """Oscillator gain that puts the pump's ideal current halfway in ratio between code and code + 1."""
-    current = linear.PUMP_MINIMUM * linear.PUMP_RATIO ** ((code + 0.5) / (linear.PUMP_CODES - 1))
-    return linear.NOMINAL_LOOP_GAIN * loop.RATIO / (r1 * current)
-
-
-@pytest.mark.parametrize("share, whole", [(0.003, True), (-0.003, True), (0.01, False), (-0.01, False)])
-def test_a_code_near_its_rounding_edge_is_set_from_the_whole_table(monkeypatch, tmp_path, share, whole):
-    calls = []
-    edge = gain_at_code_edge(6)
-    block_stand_ins(monkeypatch, calls, edge * (1 + share))
-    table = {band: (np.array([0.3, 1.5]), np.array([2.3e9, 2.5e9])) for band in range(16)}
-    monkeypatch.setattr(loop.vco, "measure", lambda folder, references=True: calls.append(("table", references)) or {})
-    monkeypatch.setattr(loop.vco, "read_table", lambda path: table)
-    monkeypatch.setattr(loop.vco, "preset", lambda found, target, vdd: (7, 1.1))
-    monkeypatch.setattr(loop.vco, "kvco", lambda found, band, vctrl: edge * 1.001)
-    _, _, chosen, _ = loop.corner(tmp_path)
-    assert (("table", False) in calls) == whole
-    if whole:
-        assert (chosen["band"], chosen["vstart"], chosen["kvco"], chosen["code"]) == (7, 1.1, edge * 1.001, 6)
-    else:
-        assert chosen["code"] == (6 if share > 0 else 7)
 
 
 # settling run with the divider model's phase
