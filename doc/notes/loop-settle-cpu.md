@@ -67,3 +67,28 @@ The loop bench was run with the deck at trtol=1 without bypass at tt and ss at c
 | settle_cpu_min | 36.7 | 31.4 | 42.9 | 36.3 |
 
 settle_cpu_min includes the start run with the pump off (0.4 min). The settling runs took 20,000 accepted points and 2.5 CPU minutes a simulated microsecond at both corners, against 29,400 points for the previous deck in the 2 µs run above. From the counts of points and Newton iterations at tt, the deck at trtol=1 should take about 0.72 of the previous deck's CPU time under equal load, which is an estimate of about 26 minutes at tt and 31 at ss against the CI run of cb4cb7e. The settling run therefore still needs about twice the one CPU minute a simulated microsecond that CI's budget leaves it. Only trtol=7, with 12 to 15 ps of error, came near that. trtol=1.5 with bypass took 0.63 of the CPU time of trtol=1 at tt and 0.73 at ss in the 2 µs runs, so the settling run now takes about 0.5 of the previous deck's CPU; the loop bench has not been run with it apart from CI.
+
+## Points of a reference cycle
+
+Over the last microsecond of the settling run the accepted points of a reference cycle fell as follows, at ss at commit 7fc7921 (pump code 3, 104 cycles) and at tt at 40b0967 (pump code 5, 102 cycles). Rejected points come on top, 27% of all in the runs below.
+
+| Corner | Per cycle | 0.5 ns before to 2 ns after the rising reference edge | 4.5 to 6 ns, around the falling edge | Elsewhere |
+|---|---|---|---|---|
+| ss | 170 | 113 | 36 | 21 |
+| tt | 173 | 118 | 37 | 18 |
+
+The divider's edge lands within the first of these windows, where the detector and pump switch and the steps run from 3 to 25 ps for about 2 ns. The step bounds of the models account for 38 points a cycle: 16 across the reference's rising edge, 8 across its falling edge and 14 across each div pulse.
+
+Each option below was tried on the same ss deck over its first 0.7 µs (0.6 µs after the enable), beside the deck as it stands:
+
+| Options added | Accepted points | Rejected points | Newton iterations | CPU s |
+|---|---|---|---|---|
+| none (trap, klu, trtol=1.5, bypass=1) | 12,436 | 4,652 | 60,508 | 71.0 |
+| itl4=40 | 12,436 | 4,652 | 60,508 | 69.1 |
+| newtrunc | 12,436 | 4,652 | 60,508 | 79.1 |
+| vntol=1e-5 | 12,387 | 4,614 | 58,634 | 77.4 |
+| abstol=1e-10 | 12,435 | 4,652 | 60,269 | 66.0 |
+
+The device models took 48.0 of the 73.9 s of analysis in the first run. A larger itl4 left every point in place, so every rejected point (27%) is a step that failed its truncation error and none a step whose Newton iteration failed. ngspice-45 accepts newtrunc here and leaves the run unchanged. A larger vntol or abstol saved at most 3% of the iterations, and was not compared with the reference run for that reason. The CPU seconds vary by 20% between identical counts because of the load.
+
+In the comparisons above the deck as it stands read 0.90 ps from the reference run at tt and 0.51 ps at ss, so a cut that must stay within 0.5 ps of that run leaves no room for a looser tolerance. Every looser one in the tables above moved the error by more (trtol=2 by 1.60 ps and chgtol=3e-14 by 2.63 ps at tt). Every kit FET card sets rbodymod=1, which gives each device three internal body nodes, and removing them would change the kit's device model, so it was not tried. No cut of the settling run's cost a reference cycle was found, and the deck is unchanged.

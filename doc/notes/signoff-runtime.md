@@ -128,7 +128,7 @@ The single-band runs read the oscillator 25 ns after its start, as the table rea
 | ss | 2 | 3.065 | 3.037 | 1.02873 | 1.02354 | 66.375 | 66.544 |
 | ff | 11 | 7.515 | 7.493 | 1.19079 | 1.20236 | 58.801 | 58.922 |
 
-The code position is the pump current that the loop gain asks for, in code steps, and the code is its nearest whole number. At ff the single band's gain would move the code from 8 to 7. The gain of the single band's curve stood up to 0.25% from the table's at these corners, so a gain that puts the code within 0.5% of a rounding edge now runs the whole oscillator table as before, and the band, vstart and Kvco are then the table's. At tt and ss the band and the code are unchanged. The settling and model runs take vstart as their own lock point and Kvco as their gain. The new vstart sets the transistor run's oscillator about 90 ppm faster at tt and 140 ppm slower at ss, in both cases towards the locked frequency from the 769 ppm below it (tt) and 764 ppm above it (ss) at which that run started (kemfracsyn, Results). The loop bench itself was not run here, so its figures with these settings are not measured.
+The code position is the pump current that the loop gain asks for, in code steps, and the code is its nearest whole number. At ff the single band's gain would move the code from 8 to 7. The gain of the single band's curve stood up to 0.25% from the table's at these corners, so a gain that puts the code within 0.5% of a rounding edge now runs the whole oscillator table as before, and the band, vstart and Kvco are then the table's. At tt and ss the band and the code are unchanged. The settling and model runs take vstart as their own lock point and Kvco as their gain. The new vstart sets the transistor run's oscillator about 90 ppm faster at tt and 140 ppm slower at ss, in both cases towards the locked frequency from the 769 ppm below it (tt) and 764 ppm above it (ss) at which that run started (kemfracsyn, Results). The loop bench itself was not run here, so its figures with these settings are not measured. The loop bench has since taken its pump code from the logic's pump table, which needs no oscillator gain, and the whole-table run is gone (see the note on the loop bench's pump code).
 
 CPU seconds of the block part. The tt columns were measured side by side under a load of about 5. The ss and ff columns before the change are the same decks' parts of the whole blocks runs below, with the oscillator at its six levels' share of its time points (0.907).
 
@@ -188,6 +188,22 @@ CPU seconds of the blocks bench's parts:
 The same parts took 11.6 minutes at tt at e105f35, so the load now adds about 40% to the whole. The divider bench took 6.9, 8.0 and 7.9 CPU minutes at tt, ss and ff (tt at b777d16), of which the two walks were 218.5 and 192.9 s at tt, 234.5 and 242.4 s at ss and 221.1 and 248.8 s at ff. Every divider figure at tt read as before.
 
 Against the CI estimate above, this round takes about 4.5 CPU minutes from the loop bench's block part at tt and at ss and about 1 at ff, and 0.9 minutes from each of the two loop-gain runs (the row at tt and the filter fault), at this load. Scaled to the load of the estimate (about 0.7 of these figures), that is about 8 minutes less in all.
+
+## Loop bench at the logic's pump code
+
+The loop bench now runs the pump at the code that the logic's pump table holds for the band that the search ends on (see the note on the loop bench's pump code). This changes the code at ss alone, from 3 to 5, and lengthens the settling run there from 14.56 to 15.27 µs. At tt and ff both rules give the same band and code, so one run stands for both forms. CPU seconds of each part, summed from the `ngspice cpu seconds:` lines of the bench's logs, with the settling run's start with the pump off counted in the settling run:
+
+| Part | ss, 7fc7921 | ss, 40b0967 | ff, 7fc7921 | tt, 40b0967 |
+|---|---|---|---|---|
+| block part | 117.0 | 121.4 | 162.9 | 119.8 |
+| settling run | 1368.0 | 1441.9 | 1031.2 | 1074.6 |
+| transistor run | 397.0 | 370.4 | 463.5 | 417.1 |
+| model run | 53.8 | 64.7 | 38.6 | 68.1 |
+| whole bench | 1935.7 | 1998.4 | 1696.2 | 1679.6 |
+| whole bench (minutes) | 32.3 | 33.3 | 28.3 | 28.0 |
+| settling run's accepted points | 251,344 | 263,509 | 193,243 | 215,199 |
+
+The runs were made one corner at a time, with LOOP_JOBS at 2 and 1, under a load of about 10 (ss before), 12 to 16 (ss after and ff) and 5 to 8 (tt) on the 8 cores. The settling run's accepted points grow with its length at ss (4.8% against 4.9%), so the change costs that corner about a minute of CPU. The ff run did not run the whole oscillator table, because at 7fc7921 its code already lay clear of the rounding edge, so removing that run saves nothing at this commit. The three corners come to about 90 CPU minutes against 34.1, 36.3 and 34.5 at tt, ss and ff in the CI run that the pending list's CI budget entry records, with the settling run still 60 to 72% of each corner. The search for a cheaper settling run a reference cycle found nothing that keeps the error within 0.5 ps of the run at reltol=1e-4 (see the note on the settling run's CPU time).
 
 ## What was kept
 
