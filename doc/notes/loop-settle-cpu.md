@@ -89,6 +89,17 @@ Each option below was tried on the same ss deck over its first 0.7 µs (0.6 µs 
 | vntol=1e-5 | 12,387 | 4,614 | 58,634 | 77.4 |
 | abstol=1e-10 | 12,435 | 4,652 | 60,269 | 66.0 |
 
-The device models took 48.0 of the 73.9 s of analysis in the first run. A larger itl4 left every point in place, so every rejected point (27%) is a step that failed its truncation error and none a step whose Newton iteration failed. ngspice-45 accepts newtrunc here and leaves the run unchanged. A larger vntol or abstol saved at most 3% of the iterations, and was not compared with the reference run for that reason. The CPU seconds vary by 20% between identical counts because of the load.
+The device models took 48.0 of the 73.9 s of analysis in the first run. A larger itl4 left every point in place, so every rejected point (27%) is a step that failed its truncation error and none a step whose Newton iteration failed. ngspice-45 accepts newtrunc here and leaves the run unchanged. A larger abstol saved under 1% of the iterations. The CPU seconds vary by 20% between identical counts because of the load.
 
-In the comparisons above the deck as it stands read 0.90 ps from the reference run at tt and 0.51 ps at ss, so a cut that must stay within 0.5 ps of that run leaves no room for a looser tolerance. Every looser one in the tables above moved the error by more (trtol=2 by 1.60 ps and chgtol=3e-14 by 2.63 ps at tt). Every kit FET card sets rbodymod=1, which gives each device three internal body nodes, and removing them would change the kit's device model, so it was not tried. No cut of the settling run's cost a reference cycle was found, and the deck is unchanged.
+The deck and its one candidate, vntol=1e-5, were then compared over 2 µs after the enable with a run at reltol=1e-4 without bypass, from the same start, at tt and ss with the settings of the loop bench's runs at commit 40b0967 (band 6 and code 5 at tt, band 2 and code 5 at ss). The columns give the largest difference of the corrected error from the reference run over the 200 cycles and its mean over the last 100. No run miscounted a cycle.
+
+| Run | Accepted points | Rejected points | Newton iterations | CPU s | Largest difference (ps) | Mean of the last 100 (ps) |
+|---|---|---|---|---|---|---|
+| tt, reference run | 79,631 | 32,976 | 381,814 | 421.7 | | |
+| tt, deck as it stands | 37,480 | 14,873 | 190,438 | 170.8 | 0.75 | -0.60 |
+| tt, vntol=1e-5 | 37,527 | 14,920 | 185,555 | 146.4 | 1.12 | -0.75 |
+| ss, reference run | 76,618 | 30,888 | 361,800 | 402.1 | | |
+| ss, deck as it stands | 36,842 | 14,470 | 184,098 | 186.4 | 0.61 | +0.36 |
+| ss, vntol=1e-5 | 36,745 | 14,396 | 178,960 | 181.0 | 2.36 | -1.87 |
+
+vntol also sets how far a device's terminal voltages may move before bypass evaluates it again, the likely cause of the larger error at no fewer points. The deck as it stands already reads 0.75 ps from the reference run at tt and 0.61 ps at ss, so a cut that must stay within 0.5 ps of that run leaves no room for a looser tolerance, and every looser one in the tables above moved the error by more (trtol=2 by 1.60 ps and chgtol=3e-14 by 2.63 ps at tt). Every kit FET card sets rbodymod=1, which gives each device three internal body nodes, and removing them would change the kit's device model, so it was not tried. No cut of the settling run's cost a reference cycle was found, and the deck is unchanged.

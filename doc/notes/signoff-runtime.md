@@ -203,7 +203,7 @@ The loop bench now runs the pump at the code that the logic's pump table holds f
 | whole bench (minutes) | 32.3 | 33.3 | 28.3 | 28.0 |
 | settling run's accepted points | 251,344 | 263,509 | 193,243 | 215,199 |
 
-The runs were made one corner at a time, with LOOP_JOBS at 2 and 1, under a load of about 10 (ss before), 12 to 16 (ss after and ff) and 5 to 8 (tt) on the 8 cores. The settling run's accepted points grow with its length at ss (4.8% against 4.9%), so the change costs that corner about a minute of CPU. The ff run did not run the whole oscillator table, because at 7fc7921 its code already lay clear of the rounding edge, so removing that run saves nothing at this commit. The three corners come to about 90 CPU minutes against 34.1, 36.3 and 34.5 at tt, ss and ff in the CI run that the pending list's CI budget entry records, with the settling run still 60 to 72% of each corner. The search for a cheaper settling run a reference cycle found nothing that keeps the error within 0.5 ps of the run at reltol=1e-4 (see the note on the settling run's CPU time).
+The runs were made one corner at a time, with LOOP_JOBS at 2 and 1, under a load of about 10 (ss before), 12 to 16 (ss after and ff) and 5 to 8 (tt) on the 8 cores. The settling run's accepted points grow with its length at ss (4.8% against 4.9%), so the change costs that corner about a minute of CPU. The ff run did not run the whole oscillator table, because at 7fc7921 its code already lay clear of the rounding edge, so removing that run saves nothing at this commit. The three corners come to about 90 CPU minutes against 34.1, 36.3 and 34.5 at tt, ss and ff in the CI run that the pending list's CI budget entry records, with the settling run still 60 to 72% of each corner. The search for a cheaper settling run a reference cycle found nothing that keeps the error within 0.5 ps of a run at reltol=1e-4, which the deck as it stands already misses by a little (0.75 ps at tt and 0.61 ps at ss over 2 µs, see the note on the settling run's CPU time).
 
 ## What was kept
 
