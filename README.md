@@ -47,7 +47,7 @@ The block and model figures below come from single-bench runs on the schematics 
 | Pull on a 100 ps error in ten cycles | 1 ps or more | 1.13 | 0.82 (unmet) | 1.95 | transistor run, schematic, read from vctrl |
 | Power, output loaded | 90 mW or less | 16.1 | 13.0 | 20.2 | transistor run, schematic |
 
-The loop bench first runs the oscillator, pump, filter and bias benches of its corner, which set the band, the preset control voltage, the oscillator gain, the pump code and the linear loop. Three runs then follow, each in a process of its own, because none needs another's result.
+The loop bench first runs the oscillator, pump, filter and bias benches of its corner, which set the band that the search ends on, the preset control voltage, the oscillator gain and the linear loop. The pump runs at the code that the logic's pump table holds for that band, as in the chip. Three runs then follow, each in a process of its own, because none needs another's result.
 
 - The settling run has the detector, pump, filter and bias on transistors around a behavioural oscillator and divider fitted to the corner's oscillator bench (model/vcodiv.va). The model counts the oscillator's phase, so the run carries no VCO waveform, and its reference has tanh edges with no breakpoints. The modulator's word reaches the model through sources that follow the bit-exact pattern of model/mash.py, so the deck holds no XSPICE device, and every cycle's count is checked against that pattern. It starts 100 ps from the lock point and lasts four slow time constants of the corner's linear loop, or longer where the linear loop's own response would still drift by 0.25 ppm over its last two microseconds.
 - The model run is the behavioural loop (model/loop.cir) with the same oscillator gain, pump current and filter, started 100 ps from its own lock point and run for the same length.
