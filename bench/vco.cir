@@ -1,11 +1,9 @@
 * oscillator bench: vco and coil with the converter, the output buffer and the loads of the loop
-.param level=0 tstop=100n tmax=7p ideal=0 reference1=2 reference2=4 tideal=100n references=1
-.param levels=6 low=0.34
+.param level=0 tstop=100n tmax=7p ideal=0 tideal=100n
+.param levels=6 low=0.34 ivco=0 icml=0 ibuf=0 feed=0
 .csparam levels={levels}
-.csparam references={references}
-.csparam reference1={reference1}
-.csparam reference2={reference2}
 .csparam tideal={tideal}
+.csparam feed={feed}
 .param vlevel={low + level / (levels - 1) * (vdd - 2 * low)}
 
 * supplies, one per block for its power
@@ -18,10 +16,23 @@ ven en 0 {vdd}
 * Its currents move with the corner (82 to 119 uA for the oscillator), and the
 * frequency moves by 100 to 130 ppm per percent of tail current, so an ideal
 * 100 uA left the table up to 1750 ppm off the oscillator in the loop.
+* The block is static, so the transient runs can carry its three currents at the operating
+* point as ideal sources, which saves its 45 devices at every step. bench/vco.py writes the
+* instance xfeed of one of the two feeds, and finds the currents with the block in place.
 vddbias vddbias 0 {vdd}
+vmvco feed_vco ibias_vco 0
+vmcml feed_cml ibias_cml 0
+vmbuf feed_buf ibias_buf 0
+.subckt feed_block vddbias ibias_vco ibias_cml ibias_buf
 xbias vddbias 0 vddbias vpre_bias ibias_cp ibias_vco ibias_cml ibias_buf vddbias 0 bias
 cwvprebias vpre_bias 0 20f
 xcpdiode ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+.ends
+.subckt feed_static vddbias ibias_vco ibias_cml ibias_buf
+ivco vddbias ibias_vco {ivco}
+icml vddbias ibias_cml {icml}
+ibuf vddbias ibias_buf {ibuf}
+.ends
 
 * control voltage through the filter, stepped from one run to the next across the matched window and
 * 10 mV beyond it, since the filter lets vctrl settle a few mV from the level
@@ -72,8 +83,19 @@ cwadcn outn 0 20f
 .tran 10p {tstop} 0 {tmax}
 
 .control
+* the bias block's currents alone
+if feed
+  op
+  let feed_vco = i(vmvco)
+  let feed_cml = i(vmcml)
+  let feed_buf = i(vmbuf)
+  print feed_vco feed_cml feed_buf
+  quit
+end
+
 * reset drops the save list, so it is given again after each one
-* runs and level_0 on are .csparam lines that bench/vco.py writes with the band sources
+* runs, level_0 on, references and reference_0 on are .csparam lines that bench/vco.py writes
+* with the band sources
 let last = levels - 1
 let index = 0
 while index < runs
@@ -82,28 +104,27 @@ while index < runs
   reset
   save v(tankp) v(tankn) v(vctrl) v(vddvco) i(vddvco) i(vddcml) i(vddbuf)
   run
+  rusage tranpoints traniter trantime
   write vco_level{$&index}.raw
   let index = index + 1
 end
 
-* the first bands at two levels from an ideal source, for the filter's shift
-if references
-  alterparam ideal = 1
-  alterparam tstop = $&tideal
-  alterparam level = $&reference1
+* the first bands from an ideal source, for the filter's shift
+alterparam ideal = 1
+alterparam tstop = $&tideal
+let index = 0
+while index < references
+  let value = reference_{$&index}
+  alterparam level = $&value
   reset
   save v(tankp) v(tankn) v(vctrl) v(vddvco) i(vddvco) i(vddcml) i(vddbuf)
   run
-  write vco_ideal{$&reference1}.raw
-  alterparam level = $&reference2
-  reset
-  save v(tankp) v(tankn) v(vctrl) v(vddvco) i(vddvco) i(vddcml) i(vddbuf)
-  run
-  write vco_ideal{$&reference2}.raw
+  rusage tranpoints traniter trantime
+  write vco_ideal{$&value}.raw
+  let index = index + 1
 end
 
 * the varactors' own capacitance at vdd/2, driven from the ideal source
-alterparam ideal = 1
 let middle = last / 2
 alterparam level = $&middle
 reset

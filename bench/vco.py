@@ -28,16 +28,20 @@ STEP = 7e-12
 LEVELS = 6
 LEVEL_LOW = 0.34
 START = 25e-9
-BAND_SETTLE = 8e-9
-MEASURE = 5e-9
+BAND_SETTLE = 8.5e-9
+MEASURE = 2.5e-9
 EDGE = 100e-12
 ORDER = [code ^ (code >> 1) for code in range(BANDS)]
 
-# the levels that the ideal source also drives, over the first four bands in Gray order (bands 0 to
-# 3, where the swing and so the ripple are largest), and the folding of vctrl onto the tank's phase
-REFERENCE_LEVELS = (2, 4)
-REFERENCE_WINDOWS = 4
+# the level that the ideal source also drives, over the first two bands in Gray order (bands 0 and
+# 1, where the swing and so the ripple are largest), and the folding of vctrl onto the tank's phase
+REFERENCE_LEVELS = (2,)
+REFERENCE_WINDOWS = 2
 RIPPLE_BINS = 64
+
+# The loop's transistor runs start from the preset band's own curve, so those runs keep the bias
+# block in the transient and the 5 ns window with which the runs were set.
+LOCK_MEASURE = 5e-9
 
 # start-up deck, run by make vco-startup and not by the blocks bench
 ENABLE = 1e-9
@@ -387,12 +391,12 @@ def startup_figures(raw_path):
     }
 
 
-def fixed_band(band):
+def fixed_band(band, measure=MEASURE):
     """Band sources held at one code, and its window after the start."""
     if band not in range(BANDS):
         raise TableError(f"band {band!r} is not one of 0 to {BANDS - 1}")
     lines = [f"vband{bit} band{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(4)]
-    return "\n".join(lines) + "\n", [(band, START, START + MEASURE)], START + MEASURE
+    return "\n".join(lines) + "\n", [(band, START, START + measure)], START + measure
 
 
 def level_number(vctrl, vdd):
@@ -400,20 +404,46 @@ def level_number(vctrl, vdd):
     return (vctrl - LEVEL_LOW) / (vdd - 2 * LEVEL_LOW) * (LEVELS - 1)
 
 
-def simulate(folder, levels, sources, windows, stop, references=False):
-    """Run the deck once for each level with the band sources; return what it printed and the level files."""
+def feed(kind, enable=""):
+    """The instance that feeds a deck's three bias currents, from the block or from ideal sources."""
+    return f"xfeed vddbias feed_vco feed_cml feed_buf {enable + ' ' if enable else ''}feed_{kind}\n"
+
+
+def bias_currents(deck, folder, params, includes, enable=""):
+    """The bias block's currents into the oscillator, converter and buffer at the deck's operating point."""
+    (folder / "feed_block.spice").write_text(feed("block", enable))
+    text = spice.compose(deck.read_text(), params=params | {"feed": 1}, includes=includes + [folder / "feed_block.spice"])
+    found = spice.figures(spice.run(text, folder, f"{deck.stem}_bias"))
+    currents = {name: found.get(f"feed_{name}") for name in ("vco", "cml", "buf")}
+    missing = [name for name, value in currents.items() if value is None or not 0 < value < 1e-3]
+    if missing:
+        raise TableError(f"the bias block gave no usable current for {missing[0]}")
+    return {f"i{name}": f"{value:.9g}" for name, value in currents.items()}
+
+
+def simulate(folder, levels, sources, windows, stop, references=(), static=True):
+    """Run the deck once for each level with the band sources, then from the ideal source at each
+    of references; return what it printed and the level files.
+
+    With static, the transient runs carry the bias block's currents at the operating point in
+    place of the block."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for old in list(folder.glob("vco_level*.raw")) + list(folder.glob("vco_ideal*.raw")):
         old.unlink()
     runs = [f".csparam runs={len(levels)}"] + [f".csparam level_{index}={level:.9g}"
                                                  for index, level in enumerate(levels)]
+    runs += [f".csparam references={len(references)}"] + [f".csparam reference_{index}={level}"
+                                                          for index, level in enumerate(references)]
     (folder / "schedule.spice").write_text(sources + "\n".join(runs) + "\n")
     reference = windows[:REFERENCE_WINDOWS]
     params = {"tstop": f"{stop + RUN_MARGIN:.6g}", "tideal": f"{reference[-1][2] + RUN_MARGIN:.6g}", "tmax": STEP,
-              "reference1": REFERENCE_LEVELS[0], "reference2": REFERENCE_LEVELS[1], "references": int(references),
               "levels": LEVELS, "low": LEVEL_LOW}
-    text = spice.compose(DECK.read_text(), params=params, includes=[folder / "schedule.spice"])
+    includes = [folder / "schedule.spice"]
+    if static:
+        params |= bias_currents(DECK, folder, params, includes)
+    (folder / "feed.spice").write_text(feed("static" if static else "block"))
+    text = spice.compose(DECK.read_text(), params=params, includes=includes + [folder / "feed.spice"])
     printed = spice.run(text, folder, "vco")
 
     paths = [folder / f"vco_level{index}.raw" for index in range(len(levels))]
@@ -444,15 +474,15 @@ def lock_setting(folder, target_hz, vdd):
     Every band runs once at vsearch to find the band that the search ends on,
     and that band alone runs at each level of the full bench for its curve.
     These runs read the band 25 ns after the oscillator's start, as the table
-    reads band 0, while the table reads later bands up to 200 ns after it."""
+    reads band 0, while the table reads later bands up to 165 ns after it."""
     folder = Path(folder).resolve()
     sources, windows, stop = schedule()
     printed, paths = simulate(folder / "search", [level_number(vdd / 2 + SEARCH_OFFSET, vdd)], sources, windows, stop)
     search_rows = read_level(paths[0], windows)
     band = search_band({row["band"]: row["freq"] for row in search_rows}, target_hz)
 
-    sources, windows, stop = fixed_band(band)
-    _, paths = simulate(folder / "band", range(LEVELS), sources, windows, stop)
+    sources, windows, stop = fixed_band(band, LOCK_MEASURE)
+    _, paths = simulate(folder / "band", range(LEVELS), sources, windows, stop, static=False)
     rows = [read_level(path, windows)[0] for path in paths]
     table = {band: (np.array([row["vctrl"] for row in rows]), np.array([row["freq"] for row in rows]))}
     vctrl = vctrl_for(table, band, target_hz)
@@ -464,7 +494,7 @@ def measure(folder, references=True):
     ripple shift that they give are left out."""
     folder = Path(folder).resolve()
     sources, windows, stop = schedule()
-    printed, levels = simulate(folder, range(LEVELS), sources, windows, stop, references)
+    printed, levels = simulate(folder, range(LEVELS), sources, windows, stop, REFERENCE_LEVELS if references else ())
     by_level = [read_level(path, windows) for path in levels]
     rows = [row for level in by_level for row in level]
     table = {band: (np.array([row["vctrl"] for row in rows if row["band"] == band]),

@@ -1,5 +1,7 @@
 oscillator kicked by small charges into its tank, for its impulse sensitivity
 .param vlock=0.9 b3=0 b2=0 b1=0 b0=0 tstep=100n tstop=120n tmax=2p istep=90u
+.param ivco=0 icml=0 ibuf=0 feed=0
+.csparam feed={feed}
 
 vddvco vddvco 0 {vdd}
 vddcml vddcml 0 {vdd}
@@ -9,8 +11,19 @@ vddlf vddlf 0 {vdd}
 ven enx 0 {vdd}
 ren enx en 1k
 
-* bias currents from the bias block, as in the loop
+* bias currents from the bias block, as in the loop, and carried by ideal sources in the
+* transient as in the oscillator bench
+vmvco feed_vco ibias_vco 0
+vmcml feed_cml ibias_cml 0
+vmbuf feed_buf ibias_buf 0
+.subckt feed_block vddbias ibias_vco ibias_cml ibias_buf en
 xbias en 0 vddbias vpre ibias_cp ibias_vco ibias_cml ibias_buf vddbias 0 bias
+.ends
+.subckt feed_static vddbias ibias_vco ibias_cml ibias_buf en
+ivco vddbias ibias_vco {ivco}
+icml vddbias ibias_cml {icml}
+ibuf vddbias ibias_buf {ibuf}
+.ends
 
 * band code and control at the lock point
 * vctrl is driven through the filter, whose pump node is held at the lock level
@@ -53,8 +66,19 @@ cwadcn outn 0 20f
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
+* the bias block's currents alone
+if feed
+  op
+  let feed_vco = i(vmvco)
+  let feed_cml = i(vmcml)
+  let feed_buf = i(vmbuf)
+  print feed_vco feed_cml feed_buf
+  quit
+end
+
 save v(tankp) v(tankn)
 run
+rusage tranpoints traniter trantime
 write vcoisf.raw
 .endc
 .end

@@ -47,14 +47,14 @@ hn outn_i 0 vsensen 1
 hs outs_i 0 poly(2) vsensep vsensen 0 1 1
 
 * states, fstart and fstop are .csparam lines that bench/vconoise.py writes
+* alter sets the held levels without the deck's reparsing, which took most of the run
 .control
 let state = 0
 while state < states
   let level = vp_{$&state}
-  alterparam vp = $&level
+  alter vholdp dc = $&level
   let level = vn_{$&state}
-  alterparam vn = $&level
-  reset
+  alter vholdn dc = $&level
   noise v(outp_i) vholdp dec 1 $&fstart $&fstop 1
   setplot previous
   write state{$&state}_p.raw

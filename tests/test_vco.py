@@ -373,29 +373,68 @@ def test_search_band_agrees_with_the_preset_of_a_whole_table():
         assert vco.search_band(at_search, target) == vco.preset(table, target, VDD)[0]
 
 
+FEED = "feed_vco = 9.8e-05\nfeed_cml = 4.9e-05\nfeed_buf = 5.1e-05\n"
+
+
 def test_deck_gets_its_levels_and_fails_without_their_records(monkeypatch, tmp_path):
     decks = []
     monkeypatch.setattr(vco.spice, "compose", lambda body, params=None, includes=(): (params, includes))
-    monkeypatch.setattr(vco.spice, "run", lambda text, folder, name: decks.append(text) or "")
+    monkeypatch.setattr(vco.spice, "run", lambda text, folder, name: decks.append((name, text)) or FEED)
     sources, windows, stop = vco.fixed_band(3)
     with pytest.raises(vco.TableError, match="vco_level0.raw"):
-        vco.simulate(tmp_path, [0, 2.5], sources, windows, stop)
-    params, includes = decks[0]
-    assert (params["levels"], params["low"], params["references"]) == (vco.LEVELS, vco.LEVEL_LOW, 0)
+        vco.simulate(tmp_path, [0, 2.5], sources, windows, stop, references=(2,))
+    assert [name for name, _ in decks] == ["vco_bias", "vco"]
+    params, includes = decks[0][1]
+    assert params["feed"] == 1 and "feed_block" in includes[-1].read_text()
+    params, includes = decks[1][1]
+    assert (params["levels"], params["low"]) == (vco.LEVELS, vco.LEVEL_LOW)
+    assert (params["ivco"], params["icml"], params["ibuf"]) == ("9.8e-05", "4.9e-05", "5.1e-05")
+    assert "feed" not in params and "feed_static" in includes[-1].read_text()
     schedule = includes[0].read_text()
     assert ".csparam runs=2" in schedule and ".csparam level_1=2.5" in schedule
+    assert ".csparam references=1" in schedule and ".csparam reference_0=2" in schedule
     assert "vband1 band1 0 {1*vdd}" in schedule
 
 
-def test_measure_compares_the_ideal_runs_over_the_first_windows(monkeypatch, tmp_path):
+def test_deck_keeps_the_bias_block_when_asked(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(vco.spice, "compose", lambda body, params=None, includes=(): (params, includes))
+    monkeypatch.setattr(vco.spice, "run", lambda text, folder, name: decks.append((name, text)) or "")
+    sources, windows, stop = vco.fixed_band(3)
+    with pytest.raises(vco.TableError, match="vco_level0.raw"):
+        vco.simulate(tmp_path, [0], sources, windows, stop, static=False)
+    assert [name for name, _ in decks] == ["vco"]
+    params, includes = decks[0][1]
+    assert "ivco" not in params and "feed_block" in includes[-1].read_text()
+    assert ".csparam references=0" in includes[0].read_text()
+
+
+@pytest.mark.parametrize("printed", ["", "feed_vco = 9.8e-05\nfeed_cml = 4.9e-05\n",
+                                     "feed_vco = -9.8e-05\nfeed_cml = 4.9e-05\nfeed_buf = 5.1e-05\n",
+                                     "feed_vco = 9.8e-05\nfeed_cml = 4.9e-05\nfeed_buf = 2\n"])
+def test_bias_currents_missing_or_garbled_fail(monkeypatch, tmp_path, printed):
+    monkeypatch.setattr(vco.spice, "compose", lambda body, params=None, includes=(): "")
+    monkeypatch.setattr(vco.spice, "run", lambda text, folder, name: printed)
+    with pytest.raises(vco.TableError, match="bias block"):
+        vco.bias_currents(vco.DECK, tmp_path, {}, [])
+
+
+def test_feed_names_its_kind_and_enable():
+    assert vco.feed("static") == "xfeed vddbias feed_vco feed_cml feed_buf feed_static\n"
+    assert vco.feed("block", "en") == "xfeed vddbias feed_vco feed_cml feed_buf en feed_block\n"
+
+
+@pytest.mark.parametrize("references", [(2, 4), (4, 2)])
+def test_measure_compares_the_ideal_runs_over_the_first_windows(monkeypatch, tmp_path, references):
+    monkeypatch.setattr(vco, "REFERENCE_LEVELS", references)
     table = linear_table()
     levels = table[0][0]
     read = []
 
-    def simulate(folder, numbers, sources, windows, stop, references=False):
+    def simulate(folder, numbers, sources, windows, stop, references=(), static=True):
         for level in range(len(levels)):
             (tmp_path / f"vco_level{level}.raw").write_text("")
-        for level in vco.REFERENCE_LEVELS:
+        for level in references:
             (tmp_path / f"vco_ideal{level}.raw").write_text("")
         return "vctrl_cap = 7e-12\n", [tmp_path / f"vco_level{level}.raw" for level in range(len(levels))]
 
