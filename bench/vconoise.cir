@@ -47,7 +47,7 @@ hn outn_i 0 vsensen 1
 hs outs_i 0 poly(2) vsensep vsensen 0 1 1
 
 * states, fstart and fstop are .csparam lines that bench/vconoise.py writes
-* alter sets the held levels without the deck's reparsing, which took most of the run
+* alter sets the held levels in place, where alterparam needs a reset that reparses the deck
 .control
 let state = 0
 while state < states

@@ -297,6 +297,23 @@ def synthetic(coefficients, charge=vconoise.CHARGE, recovery=0.3e-9, chirp=2e13)
     return crossings(0.0), crossings(0.5), kicks, nodes
 
 
+def test_kick_run_feeds_the_bias_currents_and_steps_the_tail_after_the_last_kick(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(vconoise.spice, "compose", lambda body, params=None, includes=(): (params, includes))
+    monkeypatch.setattr(vconoise.spice, "run", lambda text, folder, name: decks.append((name, text)) or
+                        "feed_vco = 9.8e-05\nfeed_cml = 4.9e-05\nfeed_buf = 5.1e-05\n")
+    monkeypatch.setattr(vconoise.spice, "read_raw", lambda path: {})
+    _, kicks, _ = vconoise.kick_run(tmp_path, 0.9, {"b0": 1}, 1 / CARRIER)
+    assert [name for name, _ in decks] == ["vcoisf_bias", "vcoisf"]
+    params, includes = decks[0][1]
+    assert params["feed"] == 1 and "en feed_block" in includes[-1].read_text()
+    params, includes = decks[1][1]
+    assert "en feed_static" in includes[-1].read_text() and params["ivco"] == "9.8e-05"
+    assert kicks.size == vconoise.KICKS and np.diff(kicks) == pytest.approx(vconoise.SPACING + 1 / CARRIER / vconoise.KICKS)
+    assert float(params["tstep"]) == pytest.approx(kicks[-1] + vconoise.TAIL_LEAD)
+    assert float(params["tmax"]) == pytest.approx(1 / CARRIER / vconoise.STEPS, rel=1e-5)
+
+
 def test_isf_of_a_synthetic_oscillator_is_recovered():
     rises, falls, kicks, nodes = synthetic(KNOWN)
     phases, shifts, _ = vconoise.kick_shifts(rises, falls, kicks, kicks[-1] + vconoise.SPACING)

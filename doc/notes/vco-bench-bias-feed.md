@@ -25,3 +25,9 @@ With the bias block in the bench, `signoff sim blocks` on the schematic gave the
 | vco_ripple_shift (ppm) | 49.4 | 25.8 | 66.2 |
 
 The ripple row is missed at ff. The 19% of extra tail current raises the swing, and the even harmonic on vctrl grows with it, as it did with the earlier 3 mA tail. The frequency shift that the ripple row stands for still meets its own row at ff. The oscillator has not been changed for this. Two rows now hold little margin at ss, kvco_high (69.7 against 70 MHz/V) and the bandwidth (0.287 against 0.28 MHz). The lock time at tt rose from 16.6 to 18.0 µs, with the 2.46 GHz target now the slowest.
+
+## Currents from the operating point
+
+The bias block is static, so the table's transient runs now carry its three currents as ideal sources (the feed_static instance of the deck). An operating point of the same deck with the block in place (feed_block) gives them first, 98.14, 49.18 and 49.18 µA at tt. The block's 45 devices took 29% of the CPU time of every step, and without them band 6 at level 3 at tt read 3 ppm lower 20 to 30 ns after the start. The kicked oscillator of the noise budget takes its currents the same way. The held-tank noise runs keep the block, because its noise is part of the oscillator's, and so do the loop bench's single-band runs, from which its transistor runs are set.
+
+A first form chose between the two feeds with ngspice's .if in the deck. With an .if anywhere in the deck, ngspice evaluates the kit's model parameters before the corner files define them, and the run stopped on "Undefined parameter [rrdl]". The feed is therefore a subcircuit instance that bench/vco.py writes into an include.
