@@ -20,7 +20,7 @@ TARGET = 2.40e9
 STEPS = 200
 START = 16e-9
 KICKS = 20
-SPACING = 2.5e-9
+SPACING = 3.0e-9
 RECOVERY = 1.5e-9
 LEAD = 2e-9
 CHARGE = 40e-15
@@ -29,7 +29,6 @@ DRIFT_DEGREE = 7
 HARMONICS = 4
 FIT_LIMIT = 0.1
 TAIL_STEP = 90e-6
-TAIL_LEAD = 3.0e-9
 TAIL_SETTLE = 10e-9
 TAIL_WINDOW = 8e-9
 STATES = 16
@@ -375,7 +374,7 @@ def kick_run(folder, vctrl, bits, period):
     times = kick_times(START, KICKS, SPACING, period)
     nodes = kick_nodes(KICKS)
     (folder / "kicks.spice").write_text(kick_sources(times, nodes, CHARGE, WIDTH))
-    step_at = times[-1] + TAIL_LEAD
+    step_at = times[-1] + SPACING
     params = {"vlock": f"{vctrl:.6f}", "tstep": f"{step_at:.9g}",
               "tstop": f"{step_at + TAIL_SETTLE + TAIL_WINDOW + period:.9g}",
               "tmax": f"{period / STEPS:.6g}", "istep": f"{TAIL_STEP:.6g}"} | bits
@@ -429,7 +428,7 @@ def measure(folder, table, vdd):
     difference = tankp - tankn
     rises = waves.crossings(time, difference, 0.0, "rise")
     falls = waves.crossings(time, difference, 0.0, "fall")
-    step_at = kicks[-1] + TAIL_LEAD
+    step_at = kicks[-1] + SPACING
     phases, shifts, _ = kick_shifts(rises, falls, kicks, step_at)
     isf, misfit = sensitivity(phases, shifts, nodes, CHARGE)
     if misfit > FIT_LIMIT:

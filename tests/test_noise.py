@@ -297,7 +297,7 @@ def synthetic(coefficients, charge=vconoise.CHARGE, recovery=0.3e-9, chirp=2e13)
     return crossings(0.0), crossings(0.5), kicks, nodes
 
 
-def test_kick_run_feeds_the_bias_currents_and_steps_the_tail_after_the_last_kick(monkeypatch, tmp_path):
+def test_kick_run_feeds_the_bias_currents_and_steps_the_tail_a_slot_after_the_last_kick(monkeypatch, tmp_path):
     decks = []
     monkeypatch.setattr(vconoise.spice, "compose", lambda body, params=None, includes=(): (params, includes))
     monkeypatch.setattr(vconoise.spice, "run", lambda text, folder, name: decks.append((name, text)) or
@@ -310,7 +310,7 @@ def test_kick_run_feeds_the_bias_currents_and_steps_the_tail_after_the_last_kick
     params, includes = decks[1][1]
     assert "en feed_static" in includes[-1].read_text() and params["ivco"] == "9.8e-05"
     assert kicks.size == vconoise.KICKS and np.diff(kicks) == pytest.approx(vconoise.SPACING + 1 / CARRIER / vconoise.KICKS)
-    assert float(params["tstep"]) == pytest.approx(kicks[-1] + vconoise.TAIL_LEAD)
+    assert float(params["tstep"]) == pytest.approx(kicks[-1] + vconoise.SPACING)
     assert float(params["tmax"]) == pytest.approx(1 / CARRIER / vconoise.STEPS, rel=1e-5)
 
 

@@ -191,7 +191,7 @@ Against the CI estimate above, this round takes about 4.5 CPU minutes from the l
 
 ## What was kept
 
-The oscillator's 7 ps step gives 52 steps a cycle at the highest frequency of ff, and trap shifts an LC oscillator's frequency by about (ωh)²/12, so fewer steps would move every frequency figure by about 100 ppm. Each control level needs its 25 ns start and 8 ns after each band step, as the note on the oscillator bench's CPU time shows. The lock runs must reach 22 µs, because the flag rises 20.53 µs after enable and a lock time is resolved only 2 µs before the record ends, so a shorter run would read the 18.8 µs lock at ss as unsettled. The pump's charge-against-phase deck takes about 765 time points a cycle, set by the pump's own edges and not by its 50 ps step limit. The divider's two walks are one pass each through every ordered pair of moduli at 50 steps a clock period, as the note on the divider bench's CPU time shows.
+The oscillator's 7 ps step gives 52 steps a cycle at the highest frequency of ff, and trap shifts an LC oscillator's frequency by about (ωh)²/12, so fewer steps would move every frequency figure by about 100 ppm. Each control level needs its 25 ns start and 8.5 ns after each band step, as the note on the oscillator table's window shows. The lock runs must reach 22 µs, because the flag rises 20.53 µs after enable and a lock time is resolved only 2 µs before the record ends, so a shorter run would read the 18.8 µs lock at ss as unsettled. The pump's charge-against-phase deck takes about 765 time points a cycle, set by the pump's own edges and not by its 50 ps step limit. The divider's two walks are one pass each through every ordered pair of moduli at 50 steps a clock period, as the note on the divider bench's CPU time shows.
 
 The blocks bench and the divider bench stay above the aims of 8 and 3 CPU minutes a corner. In the blocks bench no deck runs twice with the same inputs, every record ends within about 2% of the last time point that a figure reads, and the steps before each figure's window carry the state that the window measures (the oscillator's start and band settling, the pump's settling cycles, the bias's start-ups). The deck with the most breakpoints, the pump's charge against phase, needs its forced grid for the charge. What is left could be cut only by moving figures, with fewer steps a cycle, shorter settling or shorter lock runs, each against a reason above. The Python parts take about half a minute of a run at tt, of which the spur model's cycle-by-cycle loop over 270,000 reference cycles is about 12 s, and were left as they are.
 

@@ -2,9 +2,9 @@
 
 The oscillator bench was the largest part of the blocks bench. Its start-up deck ran the oscillator for 1.1 us at the 7 ps step of the frequency runs, about 157,000 time points, to read one figure that no row uses. That is 42% of the bench's time points. The deck now runs from `make vco-startup` and not from the blocks bench, and its figures are in the note on the oscillator's settling after enable.
 
-Each control level is one transient of 226 ns that holds every band code. The step of 7 ps gives 52 steps a cycle at 2.74 GHz, which is band 0 at the top of the window at ff, and a run cannot change its step from one band to the next. The 8 ns after each band step is not slack either. At 6 ns the frequency still stands 70 to 100 ppm from its value at 8 ns, and over the last 5 ns of the 25 ns before the first band it still moves by 60 ppm. Each run's operating point takes about 0.1 s. The runs now end 0.1 ns after their last window instead of 1 ns, which saves 0.4%.
+Each control level is one transient of 192.6 ns that holds every band code. The step of 7 ps gives 52 steps a cycle at 2.74 GHz, which is band 0 at the top of the window at ff, and a run cannot change its step from one band to the next. The run starts 25 ns before the first band, reads every band over 2.5 ns and steps to the next band 8.5 ns before its window, as the note on the table's window shows. Each run's operating point takes about 0.1 s, and the runs end 0.1 ns after their last window. The ideal source drives one level (level 2, where the filter's shift was the largest at every corner) over the first two bands, and the transient runs carry the bias block's currents from the operating point (see the note on the bias feed).
 
-## Figures
+## Figures of the start-up deck's move
 
 Time points and CPU time of each part after the change, schematic, from ngspice's own count for each run:
 
