@@ -20,7 +20,7 @@ The pump's duty is the detector's reset overlap (pfd_reset_ps) plus half the mea
 
 Twenty charge kicks of 40 fC, 3 ns apart, alternate between tankp and tankn and walk once round the cycle. The oscillator runs at the band and control voltage where the loop locks 2.40 GHz at the corner, with vctrl driven through the filter, the converter and the output buffer (250 fF a side) as loads, and 200 time steps a cycle. The crossings are fitted as one drift polynomial plus a step at each kick, leaving out 1.5 ns after each kick for the amplitude to recover (see noise-kick-drift.md), and the steps give the impulse sensitivity as a Fourier series of four harmonics. The tank is symmetric, so a kick into tankn at phase x is a kick into tankp at x + π. After the kicks, a 90 µA step of tail current gives the sensitivity's static DC part, which is used for flicker noise (see noise-isf-dc.md).
 
-The tank is then held at 16 instants of a cycle before the first kick, and .noise gives each generator's current into tankp, into tankn and into both, at the carrier for white noise and at 1/10,000 and 1/1,000 of it for flicker. White noise is weighted by the sensitivity squared and averaged over the cycle. Flicker is weighted by the signed sensitivity, averaged over the cycle, then squared, so it up-converts through the DC part. The filter's devices are left out here because the filter is a source of its own. The noise step adds 91 s of CPU at tt, 100 s at ss and 92 s at ff, most of it in the kicked transient.
+The tank is then held at 16 instants of a cycle before the first kick, and .noise gives each generator's current into tankp, into tankn and into both, at the carrier for white noise and at 1/10,000 and 1/1,000 of it for flicker. White noise is weighted by the sensitivity squared and averaged over the cycle. Flicker is weighted by the signed sensitivity, averaged over the cycle, then squared, so it up-converts through the DC part. The filter's devices are left out here because the filter is a source of its own. The kicked transient carries the bias block's currents from the operating point as ideal sources, and the held states are set with alter. At commit 30a9328 the noise step's decks took 59 s of CPU at tt, 63 s at ss and 64 s at ff, most of it in the kicked transient.
 
 ## Results
 

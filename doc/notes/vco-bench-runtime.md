@@ -18,3 +18,7 @@ Time points and CPU time of each part after the change, schematic, from ngspice'
 The bench now solves 213,000 time points a corner instead of 371,000 (43% fewer). On this shared machine the CPU time of identical runs moved by up to 50% with the load: the six levels at tt took 162 s in one run before the change and 212 s in this one, with 0.4% fewer points, and single levels at ff took 36 s to 54 s. So the time points are the firmer measure, and the saving in CPU time is close to the start-up deck's share.
 
 One `signoff sim` of the whole blocks bench took 11.2 min of CPU at tt, 13.0 min at ss and 12.7 min at ff after the change (/usr/bin/time). In those runs the noise step's kicked transient (vcoisf) took about 77 s at tt, 101 s at ss and 72 s at ff, and its held-tank noise runs (vconoise) 11 s, 14 s and 14 s, read from the times of their files.
+
+## Figures of the shorter windows and the static feed
+
+The table now solves 171,251 time points a corner in place of 213,414, and each step costs 29% less without the bias block. In `signoff sim` runs of the blocks bench at commit e44f306, whose table deck and code are those of 30a9328, the deck took 174, 187 and 207 CPU seconds at tt, ss and ff, with the bias block's operating point, against 375, 401 and 470 s at commit 7fc7921 under a heavier load. One control level at tt, run side by side with the earlier deck, took 33.0 s against 54.2 s. The table's frequencies moved by at most 39, 43 and 28 ppm.
