@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -456,3 +458,31 @@ def test_measure_compares_the_ideal_runs_over_the_first_windows(monkeypatch, tmp
     assert found["vctrl_cap_ff"] == pytest.approx(7000)
     assert vco.read_table(tmp_path / "vco_table.csv")[5][1] == pytest.approx(table[5][1], rel=1e-6)
     assert "vco_ripple_shift_ppm" not in vco.measure(tmp_path, references=False)
+
+
+def test_lock_setting_reads_the_preset_band_with_the_bias_block_and_the_long_window(monkeypatch, tmp_path):
+    table = linear_table()
+    calls = []
+
+    def simulate(folder, levels, sources, windows, stop, references=(), static=True):
+        calls.append((Path(folder).name, list(levels), windows, static))
+        return "vctrl_cap = 7e-12\n", [Path(folder) / f"vco_level{index}.raw" for index in range(len(levels))]
+
+    def rows(path, windows):
+        level = int(path.stem[9:])
+        if path.parent.name == "search":
+            return [{"band": band, "freq": vco.frequency(table, band, VDD / 2 + vco.SEARCH_OFFSET)}
+                    for band, _, _ in windows]
+        band = windows[0][0]
+        return [{"band": band, "vctrl": table[band][0][level], "freq": table[band][1][level]}]
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    monkeypatch.setattr(vco, "read_level", rows)
+    found = vco.lock_setting(tmp_path, 2.40e9, VDD)
+    band, vctrl = vco.preset(table, 2.40e9, VDD)
+    assert found["band"] == band and found["vctrl"] == pytest.approx(vctrl, abs=1e-6)
+    assert found["vctrl_cap_ff"] == pytest.approx(7000)
+    (search, _, search_windows, search_static), (name, levels, windows, static) = calls
+    assert search == "search" and search_static and len(search_windows) == vco.BANDS
+    assert name == "band" and levels == list(range(vco.LEVELS)) and not static
+    assert windows == [(band, vco.START, vco.START + vco.LOCK_MEASURE)]
