@@ -39,8 +39,8 @@ REFERENCE_LEVELS = (2,)
 REFERENCE_WINDOWS = 2
 RIPPLE_BINS = 64
 
-# The loop's transistor runs start from the preset band's own curve, so those runs keep the bias
-# block in the transient and the 5 ns window with which the runs were set.
+# The loop's transistor runs start from the preset band's own curve, so the single-band runs that
+# give it keep the bias block in the transient and the 5 ns window with which the loop was set.
 LOCK_MEASURE = 5e-9
 
 # start-up deck, run by make vco-startup and not by the blocks bench
