@@ -189,7 +189,7 @@ The same parts took 11.6 minutes at tt at e105f35, so the load now adds about 40
 
 Against the CI estimate above, this round takes about 4.5 CPU minutes from the loop bench's block part at tt and at ss and about 1 at ff, and 0.9 minutes from each of the two loop-gain runs (the row at tt and the filter fault), at this load. Scaled to the load of the estimate (about 0.7 of these figures), that is about 8 minutes less in all.
 
-## Oscillator decks at commit 30a9328
+## Oscillator decks at commit 69f4476
 
 The oscillator table now reads each band over 2.5 ns, 8.5 ns after its band step, and drives the ideal source at level 2 alone over the first two bands (see the note on the table's window). Its transient runs and the kicked oscillator of the noise budget carry the bias block's currents from the operating point in place of the block, and the held-tank noise runs set each state with alter in place of a reparse. The loop bench's search run at vsearch takes the same schedule and feed, while its single-band runs keep the block and the 5 ns window, so its band, pump code, vstart and Kvco read as before to 1e-10 at tt, ss and ff (band 6, code 5, 1.08297 V at tt).
 
@@ -203,18 +203,18 @@ Time points of each deck, the same at every corner because the step limit sets t
 
 One control level at tt took 3.17 Newton iterations a time point in both forms, and the kicked oscillator 2.97. A step costs 29% less without the bias block, so that control level, run side by side with the deck of commit 7fc7921, took 33.0 s against 54.2 s.
 
-CPU seconds from the logs' `ngspice cpu seconds:` lines of `signoff sim signoff/kemfracsyn.toml blocks` runs. The before columns are runs at 7fc7921, the table after is from runs at e44f306, which has the table's code of 30a9328, and the noise decks after are from runs of the noise step alone at 30a9328 on those runs' figures. Other runs shared the machine at a load of 6 to 12 on the 8 cores, heaviest during the runs before:
+CPU seconds from the logs' `ngspice cpu seconds:` lines of `signoff sim signoff/kemfracsyn.toml blocks` runs. The before columns are runs at 7fc7921 and the after columns runs at 69f4476. Other runs shared the machine at a load of 6 to 12 on the 8 cores:
 
 | Deck | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| table (vco), with the bias operating point | 375.2 | 174.4 | 401.3 | 187.0 | 469.6 | 206.9 |
-| kicked oscillator (vcoisf), with the bias operating point | 79.3 | 48.9 | 102.5 | 50.8 | 79.4 | 49.9 |
-| held tank at 16 states (vconoise) | 10.0 | 6.2 | 12.4 | 7.8 | 13.3 | 10.9 |
-| all three | 464.5 | 229.5 | 516.1 | 245.6 | 562.3 | 267.7 |
+| table (vco), with the bias operating point | 375.2 | 185.1 | 401.3 | 176.2 | 469.6 | 196.8 |
+| kicked oscillator (vcoisf), with the bias operating point | 79.3 | 45.5 | 102.5 | 48.9 | 79.4 | 50.7 |
+| held tank at 16 states (vconoise) | 10.0 | 6.9 | 12.4 | 7.3 | 13.3 | 8.5 |
+| all three | 464.5 | 237.5 | 516.1 | 232.4 | 562.3 | 256.0 |
 
-The logs give 49%, 48% and 48% of the earlier CPU time, but part of that is the lighter load after. At equal load the table takes about 57% of its earlier time, from its time points and the side-by-side cost of a step, and the kicked oscillator took 41.4 s against 66.6 s side by side at tt (62%), so the three decks take about 58%. The start, the settling after each band step and the kicks' timing, which hold the rest, cannot shrink without moving the figures (see the notes on the table's window and on the kicks' start).
+The logs give 51%, 45% and 46% of the earlier CPU time, and the load moves these figures by up to a third. At equal load the table takes about 57% of its earlier time, from its time points and the side-by-side cost of a step, and the kicked oscillator took 41.4 s against 66.6 s side by side at tt (62%), so the three decks take about 58%. The start, the settling after each band step and the kicks' timing, which hold the rest, cannot shrink without moving the figures (see the notes on the table's window and on the kicks' start).
 
-Figures of the blocks runs, before and after (the noise figures after from the runs of the noise step at 30a9328):
+Figures of the same blocks runs, before and after:
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -225,7 +225,7 @@ Figures of the blocks runs, before and after (the noise figures after from the r
 | peaking_db | 1.58416 | 1.58449 | 1.54843 | 1.54838 | 1.79806 | 1.79633 |
 | vco_ripple_mv | 6.27935 | 6.28419 | 3.69967 | 3.70599 | 9.40332 | 9.40729 |
 | vco_ripple_shift_ppm | 49.394 | 46.513 | 25.8047 | 24.0486 | 66.1935 | 66.1204 |
-| jitter_ps | 0.659912 | 0.660409 | 0.645439 | 0.646064 | 0.911743 | 0.915092 |
+| jitter_ps | 0.659912 | 0.660409 | 0.645439 | 0.646064 | 0.911743 | 0.915089 |
 
 The Kvco at the 2.40 GHz lock point of ff, which is neither the lowest nor the highest, moved by 0.59% (55.86 to 55.54 MHz/V), because band 12's six points moved by 4 to 27 ppm. The lock-time model's worst lock time moved at ss from 18.36 to 17.83 µs, and its lock times below and above the preset by up to 1.1 µs at tt and ss, as its late wander decides them (see the note on the sequence settings). Every row of the blocks bench met or missed as before.
 
