@@ -378,7 +378,10 @@ def kick_run(folder, vctrl, bits, period):
     params = {"vlock": f"{vctrl:.6f}", "tstep": f"{step_at:.9g}",
               "tstop": f"{step_at + TAIL_SETTLE + TAIL_WINDOW + period:.9g}",
               "tmax": f"{period / STEPS:.6g}", "istep": f"{TAIL_STEP:.6g}"} | bits
-    text = spice.compose(KICK_DECK.read_text(), params=params, includes=[folder / "kicks.spice"])
+    includes = [folder / "kicks.spice"]
+    params |= vco.bias_currents(KICK_DECK, folder, params, includes, "en")
+    (folder / "feed.spice").write_text(vco.feed("static", "en"))
+    text = spice.compose(KICK_DECK.read_text(), params=params, includes=includes + [folder / "feed.spice"])
     spice.run(text, folder, "vcoisf")
     wave = spice.read_raw(folder / "vcoisf.raw")
     return wave, times, nodes

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -373,29 +375,68 @@ def test_search_band_agrees_with_the_preset_of_a_whole_table():
         assert vco.search_band(at_search, target) == vco.preset(table, target, VDD)[0]
 
 
+FEED = "feed_vco = 9.8e-05\nfeed_cml = 4.9e-05\nfeed_buf = 5.1e-05\n"
+
+
 def test_deck_gets_its_levels_and_fails_without_their_records(monkeypatch, tmp_path):
     decks = []
     monkeypatch.setattr(vco.spice, "compose", lambda body, params=None, includes=(): (params, includes))
-    monkeypatch.setattr(vco.spice, "run", lambda text, folder, name: decks.append(text) or "")
+    monkeypatch.setattr(vco.spice, "run", lambda text, folder, name: decks.append((name, text)) or FEED)
     sources, windows, stop = vco.fixed_band(3)
     with pytest.raises(vco.TableError, match="vco_level0.raw"):
-        vco.simulate(tmp_path, [0, 2.5], sources, windows, stop)
-    params, includes = decks[0]
-    assert (params["levels"], params["low"], params["references"]) == (vco.LEVELS, vco.LEVEL_LOW, 0)
+        vco.simulate(tmp_path, [0, 2.5], sources, windows, stop, references=(2,))
+    assert [name for name, _ in decks] == ["vco_bias", "vco"]
+    params, includes = decks[0][1]
+    assert params["feed"] == 1 and "feed_block" in includes[-1].read_text()
+    params, includes = decks[1][1]
+    assert (params["levels"], params["low"]) == (vco.LEVELS, vco.LEVEL_LOW)
+    assert (params["ivco"], params["icml"], params["ibuf"]) == ("9.8e-05", "4.9e-05", "5.1e-05")
+    assert "feed" not in params and "feed_static" in includes[-1].read_text()
     schedule = includes[0].read_text()
     assert ".csparam runs=2" in schedule and ".csparam level_1=2.5" in schedule
+    assert ".csparam references=1" in schedule and ".csparam reference_0=2" in schedule
     assert "vband1 band1 0 {1*vdd}" in schedule
 
 
-def test_measure_compares_the_ideal_runs_over_the_first_windows(monkeypatch, tmp_path):
+def test_deck_keeps_the_bias_block_when_asked(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(vco.spice, "compose", lambda body, params=None, includes=(): (params, includes))
+    monkeypatch.setattr(vco.spice, "run", lambda text, folder, name: decks.append((name, text)) or "")
+    sources, windows, stop = vco.fixed_band(3)
+    with pytest.raises(vco.TableError, match="vco_level0.raw"):
+        vco.simulate(tmp_path, [0], sources, windows, stop, static=False)
+    assert [name for name, _ in decks] == ["vco"]
+    params, includes = decks[0][1]
+    assert "ivco" not in params and "feed_block" in includes[-1].read_text()
+    assert ".csparam references=0" in includes[0].read_text()
+
+
+@pytest.mark.parametrize("printed", ["", "feed_vco = 9.8e-05\nfeed_cml = 4.9e-05\n",
+                                     "feed_vco = -9.8e-05\nfeed_cml = 4.9e-05\nfeed_buf = 5.1e-05\n",
+                                     "feed_vco = 9.8e-05\nfeed_cml = 4.9e-05\nfeed_buf = 2\n"])
+def test_bias_currents_missing_or_garbled_fail(monkeypatch, tmp_path, printed):
+    monkeypatch.setattr(vco.spice, "compose", lambda body, params=None, includes=(): "")
+    monkeypatch.setattr(vco.spice, "run", lambda text, folder, name: printed)
+    with pytest.raises(vco.TableError, match="bias block"):
+        vco.bias_currents(vco.DECK, tmp_path, {}, [])
+
+
+def test_feed_names_its_kind_and_enable():
+    assert vco.feed("static") == "xfeed vddbias feed_vco feed_cml feed_buf feed_static\n"
+    assert vco.feed("block", "en") == "xfeed vddbias feed_vco feed_cml feed_buf en feed_block\n"
+
+
+@pytest.mark.parametrize("references", [(2, 4), (4, 2)])
+def test_measure_compares_the_ideal_runs_over_the_first_windows(monkeypatch, tmp_path, references):
+    monkeypatch.setattr(vco, "REFERENCE_LEVELS", references)
     table = linear_table()
     levels = table[0][0]
     read = []
 
-    def simulate(folder, numbers, sources, windows, stop, references=False):
+    def simulate(folder, numbers, sources, windows, stop, references=(), static=True):
         for level in range(len(levels)):
             (tmp_path / f"vco_level{level}.raw").write_text("")
-        for level in vco.REFERENCE_LEVELS:
+        for level in references:
             (tmp_path / f"vco_ideal{level}.raw").write_text("")
         return "vctrl_cap = 7e-12\n", [tmp_path / f"vco_level{level}.raw" for level in range(len(levels))]
 
@@ -417,3 +458,31 @@ def test_measure_compares_the_ideal_runs_over_the_first_windows(monkeypatch, tmp
     assert found["vctrl_cap_ff"] == pytest.approx(7000)
     assert vco.read_table(tmp_path / "vco_table.csv")[5][1] == pytest.approx(table[5][1], rel=1e-6)
     assert "vco_ripple_shift_ppm" not in vco.measure(tmp_path, references=False)
+
+
+def test_lock_setting_reads_the_preset_band_with_the_bias_block_and_the_long_window(monkeypatch, tmp_path):
+    table = linear_table()
+    calls = []
+
+    def simulate(folder, levels, sources, windows, stop, references=(), static=True):
+        calls.append((Path(folder).name, list(levels), windows, static))
+        return "vctrl_cap = 7e-12\n", [Path(folder) / f"vco_level{index}.raw" for index in range(len(levels))]
+
+    def rows(path, windows):
+        level = int(path.stem[9:])
+        if path.parent.name == "search":
+            return [{"band": band, "freq": vco.frequency(table, band, VDD / 2 + vco.SEARCH_OFFSET)}
+                    for band, _, _ in windows]
+        band = windows[0][0]
+        return [{"band": band, "vctrl": table[band][0][level], "freq": table[band][1][level]}]
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    monkeypatch.setattr(vco, "read_level", rows)
+    found = vco.lock_setting(tmp_path, 2.40e9, VDD)
+    band, vctrl = vco.preset(table, 2.40e9, VDD)
+    assert found["band"] == band and found["vctrl"] == pytest.approx(vctrl, abs=1e-6)
+    assert found["vctrl_cap_ff"] == pytest.approx(7000)
+    (search, _, search_windows, search_static), (name, levels, windows, static) = calls
+    assert search == "search" and search_static and len(search_windows) == vco.BANDS
+    assert name == "band" and levels == list(range(vco.LEVELS)) and not static
+    assert windows == [(band, vco.START, vco.START + vco.LOCK_MEASURE)]
