@@ -39,6 +39,7 @@ foreach gear 0 1
   alterparam gear_on = $gear
   reset
   tran 10p $&stop 0 $&maxstep
+  rusage traniter tranpoints
   write cpcurve-{$gear}.raw v(vdd) v(ref_in) v(div) i(vout)
 end
 .endc

@@ -84,7 +84,10 @@ if sequence
   alterparam ground = 0
   alterparam force = 0
   reset
-  tran 1n 9200n 0 1n
+  * steps of 1.5 ns moved no settling time by more than 3 ns from 1 ns steps, on two thirds of the
+  * points, and 2 ns moved the low edge to vref at ff by 22 ns
+  tran 1n 9200n 0 1.5n
+  rusage traniter tranpoints
   write lf.raw v(vpre) v(vctrl) v(xlf.c1top) v(in) v(vdd) v(hold) v(sel1) v(sel0)
 end
 .endc

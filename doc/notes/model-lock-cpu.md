@@ -7,3 +7,9 @@ The pump was split into a table of one node (the code's current) and a product o
 A run of the lock deck now takes about 14,000 time points and 3.7 iterations a point for each microsecond with the oscillator running. The remaining time is spent in ngspice's own loops, its OpenMP runtime (about a fifth, which `set num_threads=1` and OMP_NUM_THREADS do not remove) and the two d_cosim instances. The six runs of a corner took 127 s at tt, 138 s at ss and 171 s at ff, over the aim of 90 s.
 
 With the oscillator's guard at 100 fs, a 12 µs lock run at ss took 35% fewer time points than the same run with 1 fs. The blocks runs with the sequence's settings from the model took 157, 149 and 152 s of CPU for the six runs at tt, ss and ff.
+
+## Where a run's time goes
+
+The blocks runs at commit 7fc7921 took 168.4 s for the six lockings at tt and 180.7 s at ss. The 22 µs run at 2.40 GHz and tt solved 295,627 time points: about 6,000 in the first microsecond with the oscillator stopped, 10,000 a microsecond during the search and 12,000 to 17,000 a microsecond from gear on. In lock a reference cycle holds about 158 points. The oscillator's two steps a cycle give 48 of them, and the rest come in clusters at the reference's corners, the divider's edges through the probe bridge and the detector, and the pump's four 20 ps ramps, because every breakpoint restarts the step at a tenth of the gap to the next one and the step then takes six or seven doublings to reach the oscillator's bound again. A profile with perf put 73% of the time in ngspice itself, 8% in the XSPICE digital models, 6% in libgomp, 5% in the kernel and under 1% in the co-simulated libraries and the oscillator's OSDI model.
+
+The runs were left as they are. The lock flag rises 20.53 µs after bias_en, which itself rises at 0.14 µs, and a lock time is resolved only 2 µs before the record ends, so a cold start needs close to its 22 µs to judge the flag and a lock near 19.6 µs (ss). A run that stopped as soon as its own lock time was resolved would save about a tenth of the 132 µs at tt, and it would move the final window over which the phase error's final value is taken. No run repeats another's start: the five cold starts take five different words from reset, and the relock goes on from the first. The clusters of points come from the loop deck's bridges and sources, which are not changed here. The lock model run from the blocks run's printed figures (`python3 -m model.locktime FOLDER --relock`) gave every lock time within 0.01 µs of the blocks bench's own at tt and took 165.7 s.
