@@ -84,9 +84,9 @@ if sequence
   alterparam ground = 0
   alterparam force = 0
   reset
-  * steps of 1.5 ns moved no settling time by more than 3 ns from 1 ns steps, on two thirds of the
-  * points, and 2 ns moved the low edge to vref at ff by 22 ns
-  tran 1n 9200n 0 1.5n
+  * 1 ns steps, because the lock runs take their hold resistance from this settling, and its move
+  * by 0.06 ns with 1.5 ns steps moved the worst lock time at ss by 1.2 us
+  tran 1n 9200n 0 1n
   rusage traniter tranpoints
   write lf.raw v(vpre) v(vctrl) v(xlf.c1top) v(in) v(vdd) v(hold) v(sel1) v(sel0)
 end
