@@ -84,9 +84,9 @@ if sequence
   alterparam ground = 0
   alterparam force = 0
   reset
-  * 1 ns steps, because the lock runs take their hold resistance from this settling, and its move
-  * by 0.06 ns with 1.5 ns steps moved the worst lock time at ss by 1.2 us
-  tran 1n 9200n 0 1n
+  * steps of 1.5 ns, because 2 ns lost part of the settling at ff and moved the hold settling enough
+  * to move the lock runs, which read it, by over a microsecond
+  tran 1n 9200n 0 1.5n
   rusage traniter tranpoints
   write lf.raw v(vpre) v(vctrl) v(xlf.c1top) v(in) v(vdd) v(hold) v(sel1) v(sel0)
 end

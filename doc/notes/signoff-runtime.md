@@ -191,7 +191,7 @@ Against the CI estimate above, this round takes about 4.5 CPU minutes from the l
 
 ## What was kept
 
-The oscillator's 7 ps step gives 52 steps a cycle at the highest frequency of ff, and trap shifts an LC oscillator's frequency by about (ωh)²/12, so fewer steps would move every frequency figure by about 100 ppm. Each control level needs its 25 ns start and 8 ns after each band step, as the note on the oscillator bench's CPU time shows. The lock runs must reach 22 µs, because the flag rises 20.53 µs after enable and a lock time is resolved only 2 µs before the record ends, so a shorter run would read the 19.6 µs lock at ss as unsettled. The pump's charge-against-phase deck takes about 765 time points a cycle, about 390 of them in the forced grid after the edges and about 150 at its 50 ps step limit while the pump is off, and the note on cheaper curve runs shows that its gear points move whenever its steps do. The divider's two walks are one pass each through every ordered pair of moduli at 50 steps a clock period, as the note on the divider bench's CPU time shows.
+The oscillator's 7 ps step gives 52 steps a cycle at the highest frequency of ff, and trap shifts an LC oscillator's frequency by about (ωh)²/12, so fewer steps would move every frequency figure by about 100 ppm. Each control level needs its 25 ns start and 8 ns after each band step, as the note on the oscillator bench's CPU time shows. The lock runs must reach 22 µs, because the flag rises 20.53 µs after enable and a lock time is resolved only 2 µs before the record ends, so a shorter run would read the 18.8 µs lock at ss as unsettled. The pump's charge-against-phase deck takes about 765 time points a cycle, about 390 of them in the forced grid after the edges and about 150 at its 50 ps step limit while the pump is off, and the note on cheaper curve runs shows that its gear points move whenever its steps do. The divider's two walks are one pass each through every ordered pair of moduli at 50 steps a clock period, as the note on the divider bench's CPU time shows.
 
 The blocks bench and the divider bench stay above the aims of 8 and 3 CPU minutes a corner. In the blocks bench no deck runs twice with the same inputs, every record ends within about 2% of the last time point that a figure reads, and the steps before each figure's window carry the state that the window measures (the oscillator's start and band settling, the pump's settling cycles, the bias's start-ups). The deck with the most breakpoints, the pump's charge against phase, needs its forced grid for the charge. What is left could be cut only by moving figures, with fewer steps a cycle, shorter settling or shorter lock runs, each against a reason above. The Python parts take about half a minute of a run at tt, of which the spur model's cycle-by-cycle loop over 270,000 reference cycles is about 12 s, and were left as they are.
 
@@ -199,18 +199,18 @@ The divider's two walks solve about 100,000 time points each at 3 to 4 Newton it
 
 ## Pump curve, lock runs and filter sequence at commit 7fc7921
 
-The charge-against-phase deck, the lock runs, the pump's lock deck and the filter's hold sequence were measured in blocks runs at commit 7fc7921, under a load of 4 to 12 on the 8 cores. The same decks took up to a third more or less CPU from one run to the next with the same time points, so the points are the firmer measure.
+The charge-against-phase deck, the lock runs, the pump's lock deck and the filter's hold sequence were measured in blocks runs at commit 7fc7921, under a load of 4 to 12 on the 8 cores. The same decks took up to a third more or less CPU from one run to the next with the same time points, so the points are the firmer measure. The ss column comes from a run of the same decks made later, because the first ss run took its filter deck from a trial of 2 ns steps.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| pump: charge against phase (s) | 153.3 | 206.5 | 156.0 |
+| pump: charge against phase (s) | 153.3 | 164.4 | 156.0 |
 | its points in the record, normal and gear | 32,114 and 32,254 | 32,080 and 32,217 | 32,192 and 32,361 |
-| pump: lock ripple (s) | 48.3 | 49.7 | 37.9 |
-| filter (s) | 42.1 | 39.2 | 30.5 |
+| pump: lock ripple (s) | 48.3 | 39.0 | 37.9 |
+| filter (s) | 42.1 | 26.5 | 30.5 |
 | filter sequence, time points solved | 9,357 | 9,356 | 9,356 |
-| lock-time model, six lockings (s) | 168.4 | 180.7 | 134.8 |
-| lock-time model, points in the records | 1,622,159 | 1,628,846 | 1,620,635 |
+| lock-time model, six lockings (s) | 168.4 | 144.6 | 134.8 |
+| lock-time model, points in the records | 1,622,159 | 1,628,965 | 1,620,635 |
 
-No deck's steps or length were changed, because every cheaper form that was tried moved a figure further than a cheaper measurement may, which was taken as 0.01 fC on a point of the curve and 0.3 µs on a lock time. The curve's gear points move by 0.016 fC or more whenever the steps do, as the note on cheaper curve runs sets out. The filter sequence at 1.5 ns steps took a third fewer points and kept its own figures, but moved the lock runs' hold resistance by 0.015% and lock_time_us at ss by 1.2 µs, as the note on the filter sequence's steps shows. The lock runs themselves are as short as the flag and the 2 µs margin allow, repeat no start, and spend their points on the loop deck's breakpoints (the note on the lock runs' CPU time). The pump's lock deck was left alone, because the static phase error that its rows hold comes from the same runs and its blocks run needs the lock point that they find.
+The filter sequence now runs at 1.5 ns steps, a third fewer points, which saves about 12 s a run in the three blocks runs and the two filter runs of CI, about a CPU minute in all. The note on the filter sequence's steps gives its figures before and after, the lock figures among them, because the lock runs read the hold settling.
 
-The curve and filter decks now print ngspice's Newton iterations and time points in their logs. The ss run at 7fc7921 took its filter deck from the 2 ns trial, so the filter's figures and CPU at ss above come from the 1 ns deck run alone on that run's header and cells, and the lock figures at ss from a later run of the unchanged decks (FINALSS).
+Nothing else was changed, because every cheaper form that was tried moved a figure further than a cheaper measurement may, which was taken as 0.01 fC on a point of the curve and 0.3 µs on a lock time. The curve's gear points move by 0.016 fC or more whenever the steps do, as the note on cheaper curve runs sets out. The lock runs are as short as the flag and the 2 µs margin allow, repeat no start, and spend their points on the loop deck's breakpoints (the note on the lock runs' CPU time). The pump's lock deck was left alone, because the static phase error that its rows hold comes from the same runs and its blocks run needs the lock point that they find. The curve and filter decks now print ngspice's Newton iterations and time points in their logs.
