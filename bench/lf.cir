@@ -84,7 +84,10 @@ if sequence
   alterparam ground = 0
   alterparam force = 0
   reset
-  tran 1n 9200n 0 1n
+  * steps of 1.5 ns, because 2 ns lost part of the settling at ff and moved the hold settling enough
+  * to move the lock runs, which read it, by over a microsecond
+  tran 1n 9200n 0 1.5n
+  rusage traniter tranpoints
   write lf.raw v(vpre) v(vctrl) v(xlf.c1top) v(in) v(vdd) v(hold) v(sel1) v(sel0)
 end
 .endc

@@ -264,3 +264,21 @@ The oscillator's 7 ps step gives 52 steps a cycle at the highest frequency of ff
 The blocks bench stays above its aim of 8 CPU minutes a corner, and the divider bench is now under its aim of 3. In the blocks bench no deck runs twice with the same inputs, every record ends within about 2% of the last time point that a figure reads, and the steps before each figure's window carry the state that the window measures (the oscillator's start and band settling, the pump's settling cycles, the bias's start-ups). The deck with the most breakpoints, the pump's charge against phase, needs its forced grid for the charge. What is left could be cut only by moving figures, with fewer steps a cycle, shorter settling or shorter lock runs, each against a reason above. The Python parts take about half a minute of a run at tt, of which the spur model's cycle-by-cycle loop over 270,000 reference cycles is about 12 s, and were left as they are.
 
 The divider's two walks solve about 20,500 time points each at 4.4 to 7.1 Newton iterations a point, most of the time in the chain's devices. Their records run 17 clock periods past the last divider edge that they count (48 spare periods against a latency of 31), under 1% of a walk. Going from 15 to 10 steps a period cut the iterations by only 13 to 23%, because each edge still takes about as many iterations, so fewer steps would save little.
+
+## Pump curve, lock runs and filter sequence at commit 7fc7921
+
+The charge-against-phase deck, the lock runs, the pump's lock deck and the filter's hold sequence were measured in blocks runs at commit 7fc7921, under a load of 4 to 12 on the 8 cores. The same decks took up to a third more or less CPU from one run to the next with the same time points, so the points are the firmer measure. The ss column comes from a run of the same decks made later, because the first ss run took its filter deck from a trial of 2 ns steps.
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| pump: charge against phase (s) | 153.3 | 164.4 | 156.0 |
+| its points in the record, normal and gear | 32,114 and 32,254 | 32,080 and 32,217 | 32,192 and 32,361 |
+| pump: lock ripple (s) | 48.3 | 39.0 | 37.9 |
+| filter (s) | 42.1 | 26.5 | 30.5 |
+| filter sequence, time points solved | 9,357 | 9,356 | 9,356 |
+| lock-time model, six lockings (s) | 168.4 | 144.6 | 134.8 |
+| lock-time model, points in the records | 1,622,159 | 1,628,965 | 1,620,635 |
+
+The filter sequence now runs at 1.5 ns steps, a third fewer points, which saves about 12 s a run in the three blocks runs and the two filter runs of CI, about a CPU minute in all. The note on the filter sequence's steps gives its figures before and after, the lock figures among them, because the lock runs read the hold settling.
+
+Nothing else was changed, because every cheaper form that was tried moved a figure further than a cheaper measurement may, which was taken as 0.01 fC on a point of the curve and 0.3 µs on a lock time. The curve's gear points move by 0.016 fC or more whenever the steps do, as the note on cheaper curve runs sets out. The lock runs are as short as the flag and the 2 µs margin allow, repeat no start, and spend their points on the loop deck's breakpoints (the note on the lock runs' CPU time). The pump's lock deck was left alone, because the static phase error that its rows hold comes from the same runs and its blocks run needs the lock point that they find. The curve and filter decks now print ngspice's Newton iterations and time points in their logs.
