@@ -10,9 +10,9 @@ xigp gearb gear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xr1a in r1m vss sky130_fd_pr__res_high_po_0p35 l=5.565 $ 6.5k
 xr1b r1m c1top vss sky130_fd_pr__res_high_po_0p35 l=12.098 $ 13k, shorted in gear
 xc1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=99 mult=99 $ 180 pF
-xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=2 mult=2 $ 3 pF, half of the loop's 6 pF, the other half sits on vctrl
-xr3 in vctrl vss sky130_fd_pr__res_high_po_0p35 l=4.14 $ 5.1k, the 3 mhz pole with 10.5 pf on vctrl
-xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(c3/2e-15)-0.15} l={sqrt(c3/2e-15)-0.15} $ the oscillator's 9 pf and its varactors make up the rest of 10.5 pF
+xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=4 mult=4 $ 6 pF
+xr3 in vctrl vss sky130_fd_pr__res_high_po_0p35 l=6.17 $ 7.1k, the 3 mhz pole with 7.5 pf on vctrl
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(c3/2e-15)-0.15} l={sqrt(c3/2e-15)-0.15} $ the oscillator's 6 pf and its varactors make up the rest of 7.5 pF
 
 * gear switch across the 13k part
 xgn r1m gear c1top vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ lvt transmission gate, under 400 ohm over the window at ss

@@ -74,7 +74,7 @@ xrbtopn vartopn vdd vss sky130_fd_pr__res_high_po_0p35 l=9.02
 * the varactors draw a current at even harmonics of the tank from vctrl. on the filter's 1.5 pf
 * alone it made 30 mv of ripple, which moved the frequency by 400 ppm, and this capacitor holds it to
 * a few mv.
-xcv vctrl vss sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39 m=4 mult=4 $ 9 pf, with r3 in the filter scaled to keep its pole and c2 cut by the 3 pf added here
+xcv vctrl vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=3 mult=3 $ 6 pf, with r3 in the filter scaled to keep its pole
 
 * group bias
 xrtop vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=2.10 $ 10k in all, 180 ua, to recover quickly from the tank's step at enable

@@ -28,7 +28,7 @@ xcp up upb dn dnb icp3 icp2 icp1 icp0 gear en ibias out vdd 0 cp
 * out held at mid supply through the filter's c2, so the source reads the charge
 vout hold 0 {vdd/2}
 rhold hold out 50
-chold out 0 3p
+chold out 0 6p
 crefclk refclk 0 70f
 
 * trtol=1 because the default lets stiff nodes of the detector ring at ss and moves the charge by 0.3 fC

@@ -33,9 +33,9 @@ xcp up upb dn dnb icp3 icp2 icp1 icp0 gear en ibias pump vdd 0 cp
 vcharge pump in 0
 xlf in vctrl hold gear vpre vdd 0 lf
 
-* refclk load, and the oscillator's control node: 9 pF beside the varactors and about 1.1 pF of varactor
+* refclk load, and the oscillator's control node: 6 pF beside the varactors and about 1.1 pF of varactor
 crefclk refclk 0 70f
-cvco vctrl 0 10.1p
+cvco vctrl 0 7.1p
 
 * trtol=1 because the default lets stiff nodes of the detector ring and misplaces the charge by
 * a femtocoulomb, which the secant search below turns into a wrong lock point

@@ -39,7 +39,7 @@ Runs
 
 A header is made for each crossing from the one that ``signoff sim signoff/kemfracsyn.toml lf --corner tt`` leaves in its run folder. The process section (``parameters_fet_*`` and ``corners/*.spice`` with its ``specialized_cells.spice``), the resistor and capacitor parameters (``parameters_res_*``, ``parameters_cap_*``), the rescap pair (``rescap/res_*__cap_*.spice`` and its ``__lin`` file), ``.temp`` and ``vdd`` are changed to the crossing's, all from ``libs.tech/combined`` of sky130A. The netlist holds the nine cells of ``analog/`` as the sign-off command writes them. Each bench module (``python3 -m bench.lf`` and so on) is then run with ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``, ``SIGNOFF_VDD``, ``SIGNOFF_TEMP`` and ``SIGNOFF_CORNER`` set, one ngspice thread each.
 
-Every figure on this page is from the schematic with estimated wire loads. The oscillator bench was run on the circuits of the commit that moved 3 pF of C2 beside the varactors, with the oscillator's currents from the bias block, under a load of about 12 on 8 cores. The filter bench was run at commit 6a4c08f (main at 539158d merged). The bias, converter, output buffer and divider benches were run at commit 4609a25, and those blocks and their benches are the same at 6a4c08f.
+Every figure on this page is from the schematic with estimated wire loads. The oscillator and filter benches were run at commit 6a4c08f (main at 539158d merged), with the oscillator whose fixed capacitor is split to vss and whose tail carries 2.4 mA. The bias, converter, output buffer and divider benches were run at commit 4609a25, and those blocks and their benches are the same at 6a4c08f.
 
 .. list-table:: CPU time of one run
    :header-rows: 1
@@ -55,7 +55,7 @@ Every figure on this page is from the schematic with estimated wire loads. The o
    * - outbuf
      - 1 to 2
    * - vco
-     - 380 to 500
+     - 235 to 285
    * - divider
      - 330 to 400
 
@@ -161,50 +161,50 @@ A figure outside its row is marked as missed. The filter, bias, converter, outpu
      - at most 2.34
      - 2.090
      - 2.303
-     - 2.085
-     - 2.307
+     - 2.084
+     - 2.308
    * - range_high (GHz)
      - at least 2.46
-     - 2.516
-     - 2.730
-     - 2.515
-     - 2.734
+     - 2.513
+     - 2.731
+     - 2.509
+     - 2.739
    * - band_overlap (%)
      - at least 25
-     - 55.2
+     - 54.3
      - 61.8
-     - 57.8
-     - 61.0
+     - 56.7
+     - 61.2
    * - band_tuning (band steps)
      - at least 2
-     - 2.16
+     - 2.14
      - 2.53
-     - 2.28
-     - 2.49
+     - 2.23
+     - 2.50
    * - vco_ripple (mV)
      - at most 8
-     - 5.36
-     - 3.90
-     - 3.24
-     - 5.85
+     - 8.41 (missed)
+     - 5.41
+     - 5.81
+     - 7.26
    * - vco_ripple_shift (ppm)
      - at most 100
-     - 29.9
-     - 29.2
-     - 21.7
-     - 37.4
+     - 45.8
+     - 41.3
+     - 37.8
+     - 49.4
    * - kvco_low (MHz/V), tt only
      - at least 35
-     - 70.4
+     - 68.5
      - 54.3
-     - 63.5
-     - 57.5
+     - 59.7
+     - 59.4
    * - kvco_high (MHz/V), tt only
      - at most 70
-     - 74.0
-     - 66.9
-     - 69.9
-     - 67.7
+     - 72.5
+     - 67.2
+     - 63.5
+     - 62.8
 
 .. list-table:: Divider chain (divider bench)
    :header-rows: 1
@@ -297,10 +297,10 @@ The detector and pump benches at the crossings are not entered in this table yet
 Misses
 ------
 
-Of the blocks in the tables above, one miss remains, the oscillator's start-up at the slow and cold crossing. It is listed under ``crossings`` in signoff/pending with its figure.
+Of the blocks in the tables above, two misses remain, both in the oscillator at the slow and cold crossing. The oscillator is not changed for them here, and both are listed under ``crossings`` in signoff/pending with their figures.
 
 Control ripple at slow and cold
-   The even-harmonic ripple on vctrl read 8.41 mV here against the 8 mV of vco_ripple with 6 pF beside the varactors. With 9 pF there and C2 cut from 6 to 3 pF, it reads 5.36 mV and its shift 29.9 ppm, and the other three crossings read 3.2 to 5.9 mV.
+   The even-harmonic ripple on vctrl reads 8.41 mV against the 8 mV of vco_ripple, while the shift that it causes is 45.8 ppm against 100 ppm. The same bench at 4609a25, before the tank's fixed capacitor was split to vss and the tail cut to 2.4 mA, read 9.36 mV and 93.3 ppm here and missed vco_ripple_shift at the other three crossings (104.8, 121.3 and 103.5 ppm).
 
 Start-up at slow and cold
    The start-up run (``python3 -m bench.vco --startup``) stops because the tail gate still stands 3.9 mV below the diode at the end of the record. At 4609a25 the gate was 15 mV short when the bypass opened, because the pass and bypass switches had too little drive to charge it in time, and it then crept up through the 2 Mohm filter. The note on the start-up bypass at ss and -40 C gives those runs.
