@@ -546,8 +546,9 @@ def started(folder, params, vdd, length, label):
     start = json.loads((folder / "aligned.json").read_text())
     if "error" in start:
         raise LoopError(f"the run was not aligned: {start['error']}")
-    if wave["time"][-1] < start["end"] - 1e-12:
-        raise LoopError(f"the run ends at {wave['time'][-1]:.4e} s, before {start['end']:.4e} s")
+    # ngspice's stop can leave the last point up to a step short of the finish that the script sets
+    if wave["time"][-1] < start["end"] - params["tstep"]:
+        raise LoopError(f"the run ends at {wave['time'][-1]:.6e} s, more than a step before {start['end']:.6e} s")
     return start, wave, cpu
 
 

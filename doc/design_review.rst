@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The whole transistor loop did not start in lock and had not settled at 4 µs, because the oscillator's start-up kick had not settled at pump enable and the tank's even harmonic on vctrl moved the oscillator by about 360 ppm against its bench, whose vctrl was ideal.
      - High
      - The oscillator bench drives vctrl through the filter, the ripple is cut with 6 pF beside the varactors and R3 scaled, and the transistor runs start with hold on after the oscillator has settled.
-     - The vco_ripple and vco_ripple_shift rows at every corner. The transistor runs of the sign-off's loop bench still release 150 ns after enable, and a settled whole transistor run is not built yet. The model_agreement row compares the model with the settling run (8.56% at tt). The one whole run made so far is recorded in the README.
+     - The vco_ripple and vco_ripple_shift rows at every corner (the ripple row is pending at ff). The loop bench's transistor runs release the divider 130 ns after the operating point with the start-up bypass on, step at the oscillator bench's 7 ps and print loop_free_offset_ppm. The model_agreement row compares the model with the settling run. The whole transistor run at tt, 9 µs past the pump's enable, is recorded in the README: it miscounted no cycle and came within 4.6 ps of its final phase, but still drifted by 9.7 ppm at its end after starting 436 ppm off frequency.
    * - 25
      - The pump's net charge stepped by about ±1.5 fC through zero, because a 200 ps overlap was too short for its switches, which would put near-integer fractional spurs near -22 dBc against -40.
      - High
