@@ -354,25 +354,24 @@ def cycles(wave, nodes, vdd, enable):
         ref_times, errors = measurement.phase_errors(ref, div)
         counts = model_counts(time, wave[nodes["modulus"]], div)
         moduli = cycle_moduli(before + counts.size)[before:]
-        corrected = measurement.remove_pattern(errors, counts, RATIO, 1 / (FREF * RATIO))
-        return ref_times, corrected, counts, moduli
-
-    div = edges(wave, nodes["div"], vdd, enable)
-    divclk = edges(wave, "v(divclk)", vdd)
-    ref_times, errors = measurement.phase_errors(ref, div)
-    if "modulus" in nodes:
-        if nodes["modulus"] not in wave:
-            raise LoopError(f"the run saved no {nodes['modulus']}")
-        counts = model_counts(time, wave[nodes["modulus"]], div)
     else:
-        counts = measurement.cycle_counts(edges(wave, nodes["vco"], vdd), div)
+        div = edges(wave, nodes["div"], vdd, enable)
+        divclk = edges(wave, "v(divclk)", vdd)
+        ref_times, errors = measurement.phase_errors(ref, div)
+        if "modulus" in nodes:
+            if nodes["modulus"] not in wave:
+                raise LoopError(f"the run saved no {nodes['modulus']}")
+            counts = model_counts(time, wave[nodes["modulus"]], div)
+        else:
+            counts = measurement.cycle_counts(edges(wave, nodes["vco"], vdd), div)
 
-    # the word launched after the divider edge before a cycle's start sets that cycle
-    loads = np.array([divclk[np.count_nonzero(divclk < edge) - 1] for edge in div[:-1]])
-    if loads[0] > div[0] or np.any(np.diff(loads) <= 0):
-        raise LoopError("the divclk edges do not follow the divider edges one to one")
-    moduli = measurement.moduli_from_p(time, wave["v(p3)"], wave["v(p2)"], wave["v(p1)"], wave["v(p0)"],
-                                   loads + SAMPLE_DELAY, vdd)
+        # the word launched after the divider edge before a cycle's start sets that cycle
+        loads = np.array([divclk[np.count_nonzero(divclk < edge) - 1] for edge in div[:-1]])
+        if loads[0] > div[0] or np.any(np.diff(loads) <= 0):
+            raise LoopError("the divclk edges do not follow the divider edges one to one")
+        moduli = measurement.moduli_from_p(time, wave["v(p3)"], wave["v(p2)"], wave["v(p1)"], wave["v(p0)"],
+                                           loads + SAMPLE_DELAY, vdd)
+
     corrected = measurement.remove_pattern(errors, counts, RATIO, 1 / (FREF * RATIO))
     return ref_times, corrected, counts, moduli
 
