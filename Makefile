@@ -6,7 +6,7 @@ COSIM := build/cosim/mash_cosim.so
 MODEL := build/model/vco.osdi build/model/vcodiv.osdi build/model/divider.so
 LOCK := build/cosim/logic_cosim.so build/model/vcoband.osdi
 
-.PHONY: all test loop loop-whole vco-startup model logic pump-table signoff lint clean
+.PHONY: all test loop loop-whole vco-startup tuning model logic pump-table signoff lint clean
 
 all: $(COSIM) $(MODEL) $(LOCK)
 
@@ -65,6 +65,12 @@ vco-startup:
 	test -f $(BLOCKS)/$(CORNER)/header.spice
 	SIGNOFF_HEADER=$(BLOCKS)/$(CORNER)/header.spice SIGNOFF_NETLIST=$(BLOCKS)/$(CORNER)/cells.spice \
 	SIGNOFF_DIR=build/vco-startup/$(CORNER) $(PYTHON) -m bench.vco --startup
+
+# the tuning curves of every band from a blocks run at the same corner
+tuning:
+	test -f $(BLOCKS)/$(CORNER)/vco/vco_table.csv
+	mkdir -p doc/plots
+	$(PYTHON) -m bench.vco --plot $(BLOCKS)/$(CORNER) doc/plots/tuning_$(CORNER).png
 
 # the logic bench: the logic around a behavioural PLL, and its reset test in Icarus
 logic:

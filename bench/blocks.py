@@ -59,6 +59,9 @@ def measure(folder, benches=BENCHES):
     if not whole:
         return figures
 
+    # the kit's rating over the oscillator, converter and buffer benches
+    figures["device_voltage_v"] = max(figures[f"{name}_device_v"] for name in ("vco", "cml2cmos", "outbuf"))
+
     # reference spur at the highest gain the loop locks with
     ripple = figures["cp_ripple_uv"] * 1e-6
     gain = figures["kvco_max_mhz_per_v"] * 1e6

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import run
-from model import spice, waves
+from model import rating, spice, waves
 
 DECK = Path(__file__).with_name("cml2cmos.cir")
 # the loop's centre, and 1.15 times the highest frequency of any corner (2.74 GHz at ff)
@@ -60,7 +60,8 @@ def worst_duty(duties):
 
 def measure(folder):
     folder = Path(folder).resolve()
-    text = spice.compose(DECK.read_text(), params=FREQUENCIES)
+    rated, saves = rating.watch(DECK.read_text(), folder, ("cml2cmos",))
+    text = spice.compose(DECK.read_text(), params=FREQUENCIES, includes=[saves])
     spice.run(text, folder, "cml2cmos")
     raw = spice.read_raw(folder / "cml2cmos.raw")
     vdd = float(np.median(raw["v(vdd)"]))
@@ -78,8 +79,8 @@ def measure(folder):
         "cml2cmos_duty_pct": 100 * worst_duty(duties),
         "cml2cmos_swing_pct": 100 * min(swing),
         "cml2cmos_failures": count,
-    }
+    } | rating.figures("cml2cmos", raw, rated, SETTLE)
 
 
 if __name__ == "__main__":
-    sys.exit(run("cml2cmos", measure, (spice.SpiceError, BenchError, waves.WaveError)))
+    sys.exit(run("cml2cmos", measure, (spice.SpiceError, BenchError, waves.WaveError, rating.RatingError)))

@@ -79,8 +79,7 @@ crefclk refclk 0 20f
 * With en high at the operating point the bypass would already be open, and the
 * tank's first swings would leave the tail gate 5 mV above the diode at tt, to
 * recover over tens of microseconds. The delay node starts low instead, as after
-* the sequencer's enable, so the bypass opens near 240 ns at ff and after the ten
-* cycles at tt and ss.
+* the sequencer's enable, so the bypass opens after the ten cycles at every corner.
 .ic v(xloop.xvco.late)=0
 
 .include mash.spice

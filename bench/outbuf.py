@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import run
-from model import spice, waves
+from model import rating, spice, waves
 
 DECK = Path(__file__).with_name("outbuf.cir")
 FREQUENCY = 2.46e9
@@ -41,7 +41,8 @@ def worst(values, centre):
 
 def measure(folder):
     folder = Path(folder).resolve()
-    spice.run(spice.compose(DECK.read_text(), params={"freq": FREQUENCY}), folder, "outbuf")
+    rated, saves = rating.watch(DECK.read_text(), folder, ("outbuf",))
+    spice.run(spice.compose(DECK.read_text(), params={"freq": FREQUENCY}, includes=[saves]), folder, "outbuf")
     raw = spice.read_raw(folder / "outbuf.raw")
     cases = []
     for case in ("s", "l"):
@@ -61,8 +62,8 @@ def measure(folder):
         "outbuf_duty_pct": 100 * worst([case["duty"] for case in cases], 0.5),
         "outbuf_off_ua": 1e6 * off_current,
         "outbuf_off_mvppd": 1e3 * off_swing,
-    }
+    } | rating.figures("outbuf", raw, rated, SETTLE)
 
 
 if __name__ == "__main__":
-    sys.exit(run("outbuf", measure, (spice.SpiceError, BenchError, waves.WaveError)))
+    sys.exit(run("outbuf", measure, (spice.SpiceError, BenchError, waves.WaveError, rating.RatingError)))

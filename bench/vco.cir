@@ -128,6 +128,7 @@ end
 let middle = last / 2
 alterparam level = $&middle
 reset
+save v(vctrl) i(vsense)
 ac lin 1 100k 100k
 let vctrl_cap = imag(i(vsense) / v(vctrl)) / (2 * pi * 100e3)
 print vctrl_cap

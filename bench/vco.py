@@ -1,6 +1,8 @@
 """Oscillator bench: frequency over every band code and the control window, with the real loads and the filter."""
 
 import csv
+import dataclasses
+import re
 import sys
 from pathlib import Path
 
@@ -9,7 +11,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from bench import run
-from model import spice, waves
+from model import rating, spice, waves
 
 BANDS = 16
 WINDOW_MARGIN = 0.35
@@ -25,11 +27,16 @@ STEP = 7e-12
 
 # one run a control level, from LEVEL_LOW to vdd - LEVEL_LOW: start-up, then every band in Gray order,
 # so that one bit changes at a time
+# After start-up the tail's gate and the varactor gates settle with a time constant near 20 ns, and
+# a first window at 25 ns read 430 ppm low, so the first window opens at 100 ns.
 LEVELS = 6
 LEVEL_LOW = 0.34
-START = 25e-9
-BAND_SETTLE = 8.5e-9
+START = 100e-9
 MEASURE = 2.5e-9
+
+# settling after a step of each band bit: the two upper bits move the tank's swing the most, and
+# the tail's gate takes it up with the same 20 ns as at start-up
+BAND_SETTLE = (8.5e-9, 8.5e-9, 15e-9, 40e-9)
 EDGE = 100e-12
 ORDER = [code ^ (code >> 1) for code in range(BANDS)]
 
@@ -39,9 +46,16 @@ REFERENCE_LEVELS = (2,)
 REFERENCE_WINDOWS = 2
 RIPPLE_BINS = 64
 
-# The loop's transistor runs start from the preset band's own curve, so the single-band runs that
-# give it keep the bias block in the transient and the 5 ns window with which the loop was set.
+# the window of the single-band runs that set the loop's preset band and control voltage
 LOCK_MEASURE = 5e-9
+
+# The table is checked against one band held still. Band 3 is read 22 ns after the first
+# window, while the start-up's tail and two band steps still settle, and of every band held
+# still at the middle level it stood farthest from the table at tt and ff.
+HELD_BAND = 3
+HELD_LEVEL = 3
+HELD_FROM = 200e-9
+HELD_MEASURE = 10e-9
 
 # start-up deck, run by make vco-startup and not by the blocks bench
 ENABLE = 1e-9
@@ -55,6 +69,9 @@ GATE_WINDOW = 10e-9
 
 # the last window's end is the last time point that a run needs
 RUN_MARGIN = 0.1e-9
+
+# blocks whose device voltages the table runs hold against the kit's rating
+RATED = ("vco", "cml2cmos", "outbuf")
 
 
 class TableError(ValueError):
@@ -307,6 +324,14 @@ def gate_settling(time, gate, diode, opened, enable=ENABLE, tolerance=GATE_TOLER
     return float(settled - enable), float(means[-1])
 
 
+def changed_bit(before, after):
+    """The one bit in which two neighbouring codes of the Gray order differ."""
+    change = before ^ after
+    if change == 0 or change & (change - 1):
+        raise TableError(f"bands {before} and {after} differ in {bin(change).count('1')} bits, not one")
+    return change.bit_length() - 1
+
+
 def schedule():
     """Band sources for one run, and the window in which each band is measured."""
     windows, edges = [], []
@@ -314,7 +339,7 @@ def schedule():
     for position, band in enumerate(ORDER):
         if position:
             edges.append((time, ORDER[position - 1], band))
-            time += BAND_SETTLE
+            time += BAND_SETTLE[changed_bit(ORDER[position - 1], band)]
         windows.append((band, time, time + MEASURE))
         time += MEASURE
     lines = []
@@ -421,12 +446,12 @@ def bias_currents(deck, folder, params, includes, enable=""):
     return {f"i{name}": f"{value:.9g}" for name, value in currents.items()}
 
 
-def simulate(folder, levels, sources, windows, stop, references=(), static=True):
+def simulate(folder, levels, sources, windows, stop, references=(), saves=None):
     """Run the deck once for each level with the band sources, then from the ideal source at each
     of references; return what it printed and the level files.
 
-    With static, the transient runs carry the bias block's currents at the operating point in
-    place of the block."""
+    The transient runs carry the bias block's currents at the operating point in place of the
+    block. saves is a file of .save cards for more vectors."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for old in list(folder.glob("vco_level*.raw")) + list(folder.glob("vco_ideal*.raw")):
@@ -440,9 +465,10 @@ def simulate(folder, levels, sources, windows, stop, references=(), static=True)
     params = {"tstop": f"{stop + RUN_MARGIN:.6g}", "tideal": f"{reference[-1][2] + RUN_MARGIN:.6g}", "tmax": STEP,
               "levels": LEVELS, "low": LEVEL_LOW}
     includes = [folder / "schedule.spice"]
-    if static:
-        params |= bias_currents(DECK, folder, params, includes)
-    (folder / "feed.spice").write_text(feed("static" if static else "block"))
+    params |= bias_currents(DECK, folder, params, includes)
+    if saves:
+        includes.append(saves)
+    (folder / "feed.spice").write_text(feed("static"))
     text = spice.compose(DECK.read_text(), params=params, includes=includes + [folder / "feed.spice"])
     printed = spice.run(text, folder, "vco")
 
@@ -472,9 +498,8 @@ def lock_setting(folder, target_hz, vdd):
     """Band, control voltage and gain where the loop locks target_hz, and the varactors' capacitance.
 
     Every band runs once at vsearch to find the band that the search ends on,
-    and that band alone runs at each level of the full bench for its curve.
-    These runs read the band 25 ns after the oscillator's start, as the table
-    reads band 0, while the table reads later bands up to 165 ns after it."""
+    and that band alone runs at each level of the full bench for its curve,
+    read from START as the table reads its first band."""
     folder = Path(folder).resolve()
     sources, windows, stop = schedule()
     printed, paths = simulate(folder / "search", [level_number(vdd / 2 + SEARCH_OFFSET, vdd)], sources, windows, stop)
@@ -482,19 +507,53 @@ def lock_setting(folder, target_hz, vdd):
     band = search_band({row["band"]: row["freq"] for row in search_rows}, target_hz)
 
     sources, windows, stop = fixed_band(band, LOCK_MEASURE)
-    _, paths = simulate(folder / "band", range(LEVELS), sources, windows, stop, static=False)
+    _, paths = simulate(folder / "band", range(LEVELS), sources, windows, stop)
     rows = [read_level(path, windows)[0] for path in paths]
     table = {band: (np.array([row["vctrl"] for row in rows]), np.array([row["freq"] for row in rows]))}
     vctrl = vctrl_for(table, band, target_hz)
     return {"band": band, "vctrl": vctrl, "kvco": kvco(table, band, vctrl), "vctrl_cap_ff": capacitance_ff(printed)}
 
 
+def where(time, windows, stop):
+    """The band whose window, or whose settling before its window, holds time."""
+    for band, start, end in windows:
+        if time <= end:
+            return f"band {band}" if time >= start else f"settling into band {band}"
+    return "after the last window" if time <= stop + RUN_MARGIN else "outside the run"
+
+
+def device_stress(paths, found, windows, stop, start=START):
+    """Largest device voltage and junction forward bias over every level's run from start, each
+    printed with its device, level and band."""
+    worst = {"device": None, "junction": None}
+    for index, path in enumerate(paths):
+        raw = spice.read_raw(path)
+        for kind, stress in (("device", rating.largest(raw, found, start)), ("junction", rating.forward(raw, found, start))):
+            place = f"{stress.device} {stress.terminals}, level {index}, {where(stress.time, windows, stop)}"
+            worst[kind] = rating.worse(worst[kind], dataclasses.replace(stress, device=place))
+    print(f"vco bench: largest device voltage {worst['device'].volts:.3f} V at {worst['device'].device}")
+    print(f"vco bench: largest junction forward bias {1e3 * worst['junction'].volts:.0f} mV at "
+          f"{worst['junction'].device}")
+    return {"vco_device_v": worst["device"].volts, "vco_junction_forward_mv": 1e3 * worst["junction"].volts}
+
+
+def held_error(folder, table):
+    """Relative error of the table against HELD_BAND held at HELD_LEVEL until HELD_FROM."""
+    sources, _, _ = fixed_band(HELD_BAND)
+    windows = [(HELD_BAND, HELD_FROM, HELD_FROM + HELD_MEASURE)]
+    _, paths = simulate(Path(folder) / "held", [HELD_LEVEL], sources, windows, windows[0][2])
+    row = read_level(paths[0], windows)[0]
+    return frequency(table, HELD_BAND, row["vctrl"]) / row["freq"] - 1
+
+
 def measure(folder, references=True):
-    """The oscillator's table and figures. Without references, the ideal-source runs and the
-    ripple shift that they give are left out."""
+    """The oscillator's table and figures. Without references, the ideal-source runs, the held
+    band and the figures that they give are left out."""
     folder = Path(folder).resolve()
     sources, windows, stop = schedule()
-    printed, levels = simulate(folder, range(LEVELS), sources, windows, stop, REFERENCE_LEVELS if references else ())
+    rated, saves = rating.watch(DECK.read_text(), folder, RATED)
+    printed, levels = simulate(folder, range(LEVELS), sources, windows, stop, REFERENCE_LEVELS if references else (),
+                               saves=saves)
     by_level = [read_level(path, windows) for path in levels]
     rows = [row for level in by_level for row in level]
     table = {band: (np.array([row["vctrl"] for row in rows if row["band"] == band]),
@@ -533,11 +592,54 @@ def measure(folder, references=True):
     }
     if references:
         found["vco_ripple_shift_ppm"] = 1e6 * max(abs(shift) for shift in shifts)
-    return found
+        found["vco_table_error_ppm"] = 1e6 * held_error(folder, table)
+    return found | device_stress(levels, rated, windows, stop)
+
+
+def plot(path, table, vdd, caption):
+    """Tuning curves of every band, with the pump's matched window and vsearch marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    check(table)
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.4), dpi=80)
+    for band in range(BANDS):
+        vctrl, freq = table[band]
+        grid = np.linspace(vctrl[0], vctrl[-1], 60)
+        axes.plot(grid, [frequency(table, band, v) / 1e9 for v in grid], linewidth=0.8,
+                  color=pyplot.cm.viridis(band / (BANDS - 1)))
+        axes.plot(vctrl, freq / 1e9, ".", markersize=3, color=pyplot.cm.viridis(band / (BANDS - 1)))
+        axes.annotate(str(band), (vctrl[-1], freq[-1] / 1e9), fontsize=6, xytext=(2, -2), textcoords="offset points")
+    for edge in window(vdd):
+        axes.axvline(edge, color="grey", linewidth=0.6, linestyle="--")
+    axes.axvline(vdd / 2 + SEARCH_OFFSET, color="black", linewidth=0.6, linestyle=":")
+    for target in (LOCK_TARGETS[0], LOCK_TARGETS[-1]):
+        axes.axhline(target / 1e9, color="grey", linewidth=0.6)
+    axes.set_xlabel("vctrl (V); dashed: matched window, dotted: vsearch")
+    axes.set_ylabel("frequency (GHz)")
+    axes.grid(linewidth=0.3)
+    figure.text(0.01, 0.01, caption, fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path)
+    pyplot.close(figure)
 
 
 if __name__ == "__main__":
-    failures = (spice.SpiceError, TableError, waves.WaveError)
+    failures = (spice.SpiceError, TableError, waves.WaveError, rating.RatingError)
     if sys.argv[1:] == ["--startup"]:
         sys.exit(run("vco_startup", startup, failures))
+    if sys.argv[1:2] == ["--plot"]:
+        if len(sys.argv) != 4:
+            sys.exit("usage: python3 -m bench.vco --plot BLOCKS_RUN_FOLDER PNG")
+        folder, picture = Path(sys.argv[2]), Path(sys.argv[3])
+        try:
+            supply = re.search(r"^\.param vdd=(\S+)", (folder / "header.spice").read_text(), re.M)
+            if not supply:
+                raise TableError(f"{folder / 'header.spice'} sets no vdd")
+            plot(picture, read_table(folder / "vco" / "vco_table.csv"), float(supply.group(1)),
+                 f"Schematic: oscillator bench in the blocks run at {folder.name}, python3 -m bench.vco --plot")
+        except (OSError, TableError) as failure:
+            sys.exit(f"tuning plot: {failure}")
+        sys.exit(0)
     sys.exit(run("vco", measure, failures))

@@ -1,5 +1,5 @@
 * oscillator start-up from enable, vctrl preset through the filter
-.param band=8 tstop=1100n tmax=7p
+.param band=8 tstop=1600n tmax=7p
 
 * supplies
 vddvco vddvco 0 {vdd}

@@ -155,8 +155,11 @@ def test_schedule_measures_each_band_after_its_edge():
     assert sorted(bands) == list(range(16))
     assert all(bin(first ^ second).count("1") == 1 for first, second in zip(bands[:-1], bands[1:]))
     assert windows[0][1] == pytest.approx(vco.START)
-    for (_, _, end), (_, start, _) in zip(windows[:-1], windows[1:]):
-        assert start - end == pytest.approx(vco.BAND_SETTLE)
+    for (before, _, end), (after, start, _) in zip(windows[:-1], windows[1:]):
+        assert start - end == pytest.approx(vco.BAND_SETTLE[(before ^ after).bit_length() - 1])
+    # the one step of the largest bit, from band 4 to band 12, settles longest
+    steps = [start - end for (_, _, end), (_, start, _) in zip(windows[:-1], windows[1:])]
+    assert bands[steps.index(max(steps)) + 1] == 12 and max(steps) == pytest.approx(40e-9)
     assert stop == pytest.approx(windows[-1][2])
     assert sources.count("pwl(") == 4
 
@@ -398,19 +401,6 @@ def test_deck_gets_its_levels_and_fails_without_their_records(monkeypatch, tmp_p
     assert "vband1 band1 0 {1*vdd}" in schedule
 
 
-def test_deck_keeps_the_bias_block_when_asked(monkeypatch, tmp_path):
-    decks = []
-    monkeypatch.setattr(vco.spice, "compose", lambda body, params=None, includes=(): (params, includes))
-    monkeypatch.setattr(vco.spice, "run", lambda text, folder, name: decks.append((name, text)) or "")
-    sources, windows, stop = vco.fixed_band(3)
-    with pytest.raises(vco.TableError, match="vco_level0.raw"):
-        vco.simulate(tmp_path, [0], sources, windows, stop, static=False)
-    assert [name for name, _ in decks] == ["vco"]
-    params, includes = decks[0][1]
-    assert "ivco" not in params and "feed_block" in includes[-1].read_text()
-    assert ".csparam references=0" in includes[0].read_text()
-
-
 @pytest.mark.parametrize("printed", ["", "feed_vco = 9.8e-05\nfeed_cml = 4.9e-05\n",
                                      "feed_vco = -9.8e-05\nfeed_cml = 4.9e-05\nfeed_buf = 5.1e-05\n",
                                      "feed_vco = 9.8e-05\nfeed_cml = 4.9e-05\nfeed_buf = 2\n"])
@@ -433,7 +423,8 @@ def test_measure_compares_the_ideal_runs_over_the_first_windows(monkeypatch, tmp
     levels = table[0][0]
     read = []
 
-    def simulate(folder, numbers, sources, windows, stop, references=(), static=True):
+    def simulate(folder, numbers, sources, windows, stop, references=(), saves=None):
+        assert saves.name == "rating.spice"
         for level in range(len(levels)):
             (tmp_path / f"vco_level{level}.raw").write_text("")
         for level in references:
@@ -449,23 +440,90 @@ def test_measure_compares_the_ideal_runs_over_the_first_windows(monkeypatch, tmp
                  "swing": 0.8, "cm": 1.1, "power": {"vco": 4e-3, "cml": 1e-3, "buf": 8e-3}} for band in
                 [band for band, _, _ in windows]]
 
+    held = []
     monkeypatch.setattr(vco, "simulate", simulate)
     monkeypatch.setattr(vco, "read_level", rows)
     monkeypatch.setattr(vco.spice, "read_raw", lambda path: {"v(vddvco)": np.full(3, VDD)})
+    monkeypatch.setattr(vco.rating, "watch", lambda deck, folder, subckts: ([], folder / "rating.spice"))
+    monkeypatch.setattr(vco, "device_stress", lambda paths, found, windows, stop: {"vco_device_v": 1.5})
+    monkeypatch.setattr(vco, "held_error", lambda folder, table: held.append(table) or -20e-6)
     found = vco.measure(tmp_path)
     assert ("vco_ideal2.raw", vco.ORDER[:vco.REFERENCE_WINDOWS]) in read
     assert found["vco_ripple_shift_ppm"] == pytest.approx(3, rel=1e-3)
     assert found["vctrl_cap_ff"] == pytest.approx(7000)
+    assert found["vco_table_error_ppm"] == pytest.approx(-20) and found["vco_device_v"] == 1.5
+    assert held[0][5][1] == pytest.approx(table[5][1], rel=1e-6)
     assert vco.read_table(tmp_path / "vco_table.csv")[5][1] == pytest.approx(table[5][1], rel=1e-6)
-    assert "vco_ripple_shift_ppm" not in vco.measure(tmp_path, references=False)
+    less = vco.measure(tmp_path, references=False)
+    assert "vco_ripple_shift_ppm" not in less and "vco_table_error_ppm" not in less and len(held) == 1
 
 
-def test_lock_setting_reads_the_preset_band_with_the_bias_block_and_the_long_window(monkeypatch, tmp_path):
+@pytest.mark.parametrize("shift", [+50e-6, -80e-6])
+def test_held_error_compares_the_table_at_the_held_control(monkeypatch, tmp_path, shift):
+    # the held band runs fast or slow of the table by shift, 3 mV off the table's level
     table = linear_table()
     calls = []
 
-    def simulate(folder, levels, sources, windows, stop, references=(), static=True):
-        calls.append((Path(folder).name, list(levels), windows, static))
+    def simulate(folder, levels, sources, windows, stop, references=()):
+        calls.append((Path(folder).name, list(levels), windows, stop))
+        return "", [Path(folder) / "vco_level0.raw"]
+
+    def rows(path, windows):
+        vctrl = table[vco.HELD_BAND][0][vco.HELD_LEVEL] + 3e-3
+        return [{"band": vco.HELD_BAND, "vctrl": vctrl,
+                 "freq": vco.frequency(table, vco.HELD_BAND, vctrl) * (1 + shift)}]
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    monkeypatch.setattr(vco, "read_level", rows)
+    assert vco.held_error(tmp_path, table) == pytest.approx(1 / (1 + shift) - 1, rel=1e-6)
+    (name, levels, windows, stop), = calls
+    assert name == "held" and levels == [vco.HELD_LEVEL]
+    assert windows == [(vco.HELD_BAND, vco.HELD_FROM, vco.HELD_FROM + vco.HELD_MEASURE)] and stop == windows[0][2]
+
+
+def test_held_band_is_read_well_after_the_table_reaches_it():
+    _, windows, _ = vco.schedule()
+    reached = next(start for band, start, _ in windows if band == vco.HELD_BAND)
+    assert vco.HELD_FROM > reached + 50e-9
+
+
+@pytest.mark.parametrize("before, after, bit", [(4, 12, 3), (12, 4, 3), (3, 2, 0), (14, 10, 2)])
+def test_changed_bit_of_neighbours_in_either_direction(before, after, bit):
+    assert vco.changed_bit(before, after) == bit
+
+
+@pytest.mark.parametrize("before, after", [(3, 3), (1, 2), (0, 15)])
+def test_codes_that_differ_in_other_than_one_bit_fail(before, after):
+    with pytest.raises(vco.TableError, match="bits"):
+        vco.changed_bit(before, after)
+
+
+def test_where_names_the_window_or_the_settling_before_it():
+    windows = [(0, 10e-9, 12e-9), (1, 20e-9, 22e-9)]
+    assert vco.where(11e-9, windows, 22e-9) == "band 0"
+    assert vco.where(15e-9, windows, 22e-9) == "settling into band 1"
+    assert vco.where(22.05e-9, windows, 22e-9) == "after the last window"
+    assert vco.where(30e-9, windows, 22e-9) == "outside the run"
+
+
+@pytest.mark.parametrize("order", [(1.7, 1.9), (1.9, 1.7)])
+def test_device_stress_takes_the_worst_level_in_either_order(monkeypatch, tmp_path, order):
+    volts = dict(zip(["a.raw", "b.raw"], order))
+    monkeypatch.setattr(vco.spice, "read_raw", lambda path: {"name": Path(path).name})
+    monkeypatch.setattr(vco.rating, "largest", lambda raw, found, start: vco.rating.Stress(
+        volts[raw["name"]], "xvco.xsw0", "gd", 30e-9))
+    monkeypatch.setattr(vco.rating, "forward", lambda raw, found, start: vco.rating.Stress(
+        0.2 if raw["name"] == "a.raw" else -0.1, "xvco.xsw1a", "db", 15e-9))
+    found = vco.device_stress([tmp_path / "a.raw", tmp_path / "b.raw"], [], [(0, 25e-9, 35e-9)], 35e-9)
+    assert found == {"vco_device_v": 1.9, "vco_junction_forward_mv": pytest.approx(200)}
+
+
+def test_lock_setting_reads_the_preset_band_settled_with_the_long_window(monkeypatch, tmp_path):
+    table = linear_table()
+    calls = []
+
+    def simulate(folder, levels, sources, windows, stop, references=()):
+        calls.append((Path(folder).name, list(levels), windows))
         return "vctrl_cap = 7e-12\n", [Path(folder) / f"vco_level{index}.raw" for index in range(len(levels))]
 
     def rows(path, windows):
@@ -482,7 +540,20 @@ def test_lock_setting_reads_the_preset_band_with_the_bias_block_and_the_long_win
     band, vctrl = vco.preset(table, 2.40e9, VDD)
     assert found["band"] == band and found["vctrl"] == pytest.approx(vctrl, abs=1e-6)
     assert found["vctrl_cap_ff"] == pytest.approx(7000)
-    (search, _, search_windows, search_static), (name, levels, windows, static) = calls
-    assert search == "search" and search_static and len(search_windows) == vco.BANDS
-    assert name == "band" and levels == list(range(vco.LEVELS)) and not static
+    (search, _, search_windows), (name, levels, windows) = calls
+    assert search == "search" and len(search_windows) == vco.BANDS
+    assert name == "band" and levels == list(range(vco.LEVELS))
     assert windows == [(band, vco.START, vco.START + vco.LOCK_MEASURE)]
+
+
+def test_plot_writes_a_picture_of_a_known_table(tmp_path):
+    vco.plot(tmp_path / "tuning.png", linear_table(), VDD, "a caption")
+    assert (tmp_path / "tuning.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_of_a_table_with_a_band_missing_fails(tmp_path):
+    table = linear_table()
+    del table[7]
+    with pytest.raises(vco.TableError, match="band 7"):
+        vco.plot(tmp_path / "tuning.png", table, VDD, "a caption")
+    assert not (tmp_path / "tuning.png").exists()
