@@ -36,10 +36,11 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * start-up bypass
 * The bypass shorts the filter for 0.5 to 0.9 us after en rises, so ibias must be up
-* before en. The half-size dummy takes back the charge that the bypass leaves on the
-* gate as it opens, which would otherwise move the frequency by about 30 ppm.
+* before en. The dummy, a little under half the bypass's width for its slower edge,
+* takes back the charge that the bypass leaves on the gate as it opens, which would
+* otherwise move the frequency by about 30 ppm.
 xbypass mid lateb gate vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 450 ohm at ss, so the gate follows the diode within 0.1 mv
-xdummy gate lateout gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdummy gate lateout gate vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78
 xrdelay en late vss sky130_fd_pr__res_high_po_0p35 l=300 $ 300k
 xcdelay late vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pf, so the tail and varactor gates have settled long before the bypass opens
 xlatep lateb late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, to limit the crowbar current on the slow ramp
@@ -89,8 +90,8 @@ xclow vlow vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * The fixed capacitance is split into one capacitor from each side to vss, which holds the
 * tank's common mode at twice the carrier near 15 mv instead of 50 mv. That common mode
 * mixed in the varactors with the ripple on vctrl and moved the frequency by up to 180 ppm.
-xfixp tankp vss sky130_fd_pr__cap_mim_m3_1 w=36.81 l=36.81 $ 2.75 pf a side, 1.38 pf across the tank, puts band 0 at 2.62 ghz at the window's top
-xfixn tankn vss sky130_fd_pr__cap_mim_m3_1 w=36.81 l=36.81
+xfixp tankp vss sky130_fd_pr__cap_mim_m3_1 w=36.55 l=36.55 $ 2.71 pf a side, 1.36 pf across the tank, puts band 0 at 2.62 ghz at the window's top
+xfixn tankn vss sky130_fd_pr__cap_mim_m3_1 w=36.55 l=36.55
 
 * band bank
 * An off bit sits at vdd/2 between its two resistors and an on bit at 0 v. The

@@ -34,9 +34,9 @@ LEVEL_LOW = 0.34
 START = 100e-9
 MEASURE = 2.5e-9
 
-# settling after a step of each band bit: the two upper bits move the tank's swing the most, and
-# the tail's gate takes it up with the same 20 ns as at start-up
-BAND_SETTLE = (8.5e-9, 8.5e-9, 15e-9, 40e-9)
+# settling after a step of each band bit: the upper bits move the tank's swing the most, and the
+# tail's gate takes it up with the same 20 ns as at start-up
+BAND_SETTLE = (8.5e-9, 15e-9, 15e-9, 40e-9)
 EDGE = 100e-12
 ORDER = [code ^ (code >> 1) for code in range(BANDS)]
 

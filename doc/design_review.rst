@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and by arithmetic. A second reading of the plan and the specification found cases 11 to 15, the first loop's sign-off run cases 16 to 18, 24 and 25, and a reading of the revised plan cases 19 to 23. The table keeps each failing case, its severity, the fix and the test or run that covers it. A cover that is not built yet is marked so, and stands on the pending list of the sign-off configuration.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and by arithmetic. A second reading of the plan and the specification found cases 11 to 15, the first loop's sign-off run cases 16 to 18, 24 and 25, a reading of the revised plan cases 19 to 23, and a review of the logic, model and corners cases 26 and 29. The table keeps each failing case, its severity, the fix and the test or run that covers it. A cover that is not built yet is marked so, and stands on the pending list of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - High
      - The overlap is set long enough for the switches to settle, and the UP and DN switching charge is matched.
      - The cp_linearity and cp_gear_linearity rows (0.1 fC over ±0.85 ns) and the fractional_spur row, from the curve measured at every corner. The attempts are recorded in doc/notes/cp-linearity.md.
+   * - 26
+     - Off bank bits sat at vdd plus the tank's swing, 2.45 V at ff, past the devices' 1.95 V rating.
+     - High
+     - Off bits sit at vdd/2, the top varactors at 0.95 vdd, and the converter's chain on a filtered rail.
+     - The device_voltage row at every corner.
+   * - 29
+     - The oscillator table was read before the tail gate settled, so the loop's free oscillator started 436 ppm off its preset.
+     - Medium
+     - The table reads from 100 ns and waits longer after the upper bits' steps.
+     - The vco_table_error and loop_free_offset rows.

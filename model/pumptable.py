@@ -18,6 +18,9 @@ ENTRY = re.compile(r"4'd(\d+)")
 LINE = re.compile(r"localparam\s+logic\s*\[3:0\]\s+PUMP_TABLE\s*\[16\]\s*=\s*'\{([^}]*)\}\s*;")
 SUPPLY = re.compile(r"^\.param vdd=(\S+)", re.M)
 
+# the specification's limit on closed-loop peaking at every corner and band code
+PEAKING_DB = 2.0
+
 
 class PumpTableError(ValueError):
     pass
@@ -68,7 +71,8 @@ class Corner:
         return cls(table, figures, float(supply.group(1)), folder.name)
 
     def margins(self, band, codes=range(loopgain.CODES)):
-        """Worst bandwidth margin over a band's three lock points, for each code."""
+        """Worst margin over a band's three lock points, for each code: the bandwidth's to its window,
+        or the peaking limit over the peaking, whichever is less."""
         filters = loopgain.filter_values(self.figures)
         currents = loopgain.pump_currents(self.figures)
         worst = []
@@ -77,9 +81,16 @@ class Corner:
             for vctrl in loopgain.capture_points(self.table, band, self.vdd):
                 gain, frequency = loopgain.gain_at(self.table, band, vctrl)
                 loop = linear.Loop(icp=currents[code], kvco=gain, n=frequency / FREF, **filters)
-                found.append(loopgain.margin(loop.bandwidth()))
+                found.append(min(loopgain.margin(loop.bandwidth()), peaking_margin(loop.peaking_db())))
             worst.append(min(found))
         return np.array(worst)
+
+
+def peaking_margin(peaking_db, limit=PEAKING_DB):
+    """Ratio of the peaking limit to a loop's peaking, below 1 when the loop peaks more."""
+    if not np.isfinite(peaking_db) or peaking_db < 0:
+        raise PumpTableError(f"peaking of {peaking_db!r} dB")
+    return limit / peaking_db if peaking_db > 0 else np.inf
 
 
 def centred(corner, target=linear.NOMINAL_LOOP_GAIN):
@@ -97,7 +108,7 @@ def centred(corner, target=linear.NOMINAL_LOOP_GAIN):
 
 
 def worst_margin(corners, codes):
-    """Least bandwidth margin of a table over every corner, band and lock point, and where it falls."""
+    """Least margin of a table over every corner, band and lock point, and where it falls."""
     worst = (np.inf, None, None)
     for corner in corners:
         for band, code in enumerate(codes):
@@ -111,7 +122,7 @@ def choose(corners):
     """The table for the logic, from the typical corner first and any others after it.
 
     Codes are centred at the typical corner. If that leaves some band of some
-    given corner outside the bandwidth window, each band takes instead the
+    given corner outside the bandwidth window or over the peaking limit, each band takes instead the
     code whose least margin over every given corner and the band's three lock
     points is largest, nearer the centred code on a tie, because the logic
     holds one table for all corners. Returns the codes and how they were set."""
@@ -140,9 +151,9 @@ def main(argv):
         sys.exit(f"pump table: {failure}")
     TABLE.write_text(text(chosen, f"the blocks benches ({how})"))
     print(" ".join(str(code) for code in chosen))
-    print(f"least bandwidth margin {margin:.3f} at band {band} of {name}")
+    print(f"least margin to the bandwidth window and the peaking limit {margin:.3f} at band {band} of {name}")
     if margin < 1:
-        sys.exit("pump table: no table keeps every band of every corner inside the bandwidth window")
+        sys.exit("pump table: no table keeps every band of every corner inside the bandwidth window and peaking limit")
 
 
 if __name__ == "__main__":

@@ -158,37 +158,40 @@ def _values(block, raw, inside):
     return values
 
 
-def largest(raw, found, start=None, end=None):
-    """The largest voltage between any two terminals of any device over the window."""
+def _worst(raw, found, start, end, stresses):
+    """The largest of the waves that stresses gives for each device, with its device and terminals."""
     times, inside = _window(raw, start, end)
     worst = None
     for block in found:
         values = _values(block, raw, inside)
         for device in block.devices:
-            for (first, one), (second, other) in combinations(zip(TERMINALS, device.nodes), 2):
-                across = np.abs(values[one] - values[other])
-                index = int(np.argmax(across))
-                if worst is None or across[index] > worst.volts:
-                    worst = Stress(float(across[index]), f"{block.instance}.{device.name}", first + second,
+            for terminals, wave in stresses(device, values):
+                index = int(np.argmax(wave))
+                if worst is None or wave[index] > worst.volts:
+                    worst = Stress(float(wave[index]), f"{block.instance}.{device.name}", terminals,
                                    float(times[index]))
     return worst
+
+
+def _across(device, values):
+    for (first, one), (second, other) in combinations(zip(TERMINALS, device.nodes), 2):
+        yield first + second, np.abs(values[one] - values[other])
+
+
+def _junctions(device, values):
+    drain, _, source, body = (values[node] for node in device.nodes)
+    for terminals, wave in (("db", drain), ("sb", source)):
+        yield terminals, body - wave if device.kind == "n" else wave - body
+
+
+def largest(raw, found, start=None, end=None):
+    """The largest voltage between any two terminals of any device over the window."""
+    return _worst(raw, found, start, end, _across)
 
 
 def forward(raw, found, start=None, end=None):
     """The largest forward voltage on any device's drain or source junction to its body over the window."""
-    times, inside = _window(raw, start, end)
-    worst = None
-    for block in found:
-        values = _values(block, raw, inside)
-        for device in block.devices:
-            drain, _, source, body = (values[node] for node in device.nodes)
-            for terminal, wave in (("db", drain), ("sb", source)):
-                bias = body - wave if device.kind == "n" else wave - body
-                index = int(np.argmax(bias))
-                if worst is None or bias[index] > worst.volts:
-                    worst = Stress(float(bias[index]), f"{block.instance}.{device.name}", terminal,
-                                   float(times[index]))
-    return worst
+    return _worst(raw, found, start, end, _junctions)
 
 
 def worse(first, second):

@@ -96,3 +96,32 @@ def test_missing_pump_current_fails():
     del broken.figures["cp_current_code9_ua"]
     with pytest.raises(loopgain.LoopGainError):
         pumptable.centred(broken)
+
+
+@pytest.mark.parametrize("peaking, margin", [(1.0, 2.0), (4.0, 0.5), (2.0, 1.0)])
+def test_peaking_margin_of_known_peaking(peaking, margin):
+    assert pumptable.peaking_margin(peaking) == pytest.approx(margin)
+
+
+def test_a_loop_with_no_peaking_has_no_peaking_limit():
+    assert pumptable.peaking_margin(0.0) == np.inf
+
+
+@pytest.mark.parametrize("peaking", [-0.5, np.nan, np.inf])
+def test_garbled_peaking_fails(peaking):
+    with pytest.raises(pumptable.PumpTableError):
+        pumptable.peaking_margin(peaking)
+
+
+def test_corner_over_the_peaking_limit_inside_the_window_moves_the_table():
+    # a third less c1 at one corner keeps its bandwidth inside the window and peaks at 2.2 dB
+    typical, peaked = corner(), corner("ff", lf_c1_pf=100, lf_c2_pf=6, lf_c3_pf=1.5)
+    centred = pumptable.centred(typical)
+    points = loopgain.points(peaked.table, peaked.figures, centred, VDD)
+    assert all(0.28e6 < point.loop.bandwidth() < 0.56e6 for point in points)
+    assert max(point.loop.peaking_db() for point in points) > 2
+    margin, name, _ = pumptable.worst_margin([typical, peaked], centred)
+    assert margin < 1 and name == "ff"
+
+    chosen, how = pumptable.choose([typical, peaked])
+    assert "ff" in how and pumptable.worst_margin([typical, peaked], chosen)[0] > margin

@@ -87,7 +87,7 @@ The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Ver
 | `make test` | builds everything and runs the unit tests of the measurement code, the modulator and the model, with the RTL lint |
 | `make model` | runs the behavioural loop alone |
 | `make logic` | runs the logic bench: the logic around a behavioural PLL in Verilator, and its reset test in Icarus |
-| `make pump-table` | runs the blocks bench at tt, ss and ff and regenerates rtl/pump_table.svh, centred at tt unless a corner then leaves the bandwidth window (`PUMP_CORNERS=tt` for the centring alone) |
+| `make pump-table` | runs the blocks bench at tt, ss and ff and regenerates rtl/pump_table.svh, centred at tt unless a corner then leaves the bandwidth window or peaks over 2 dB (`PUMP_CORNERS=tt` for the centring alone) |
 | `python3 -m model.spur FILE` | prices a charge-against-phase curve (columns mode, lateness_ns, charge_fc) in the nominal loop over the fraction set |
 | `make signoff` | runs `signoff run signoff/kemfracsyn.toml`, every bench at every corner |
 | `bash .ci/run` | what CI runs: installs the Python packages, `make test`, then the sign-off of every configuration, and prints signoff/pending |
