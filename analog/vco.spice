@@ -112,6 +112,7 @@ xrn0 bn0 bandb0 vss sky130_fd_pr__res_high_po_0p35 l=100.9
 xrdn0 bn0 vss vss sky130_fd_pr__res_high_po_0p35 l=100.9
 xbip0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbin0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcbb0 bandb0 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 ff, so the inverter's own edge does not kick bandb past the rails
 
 xcbp1 tankp bp1 sky130_fd_pr__cap_mim_m3_1 w=9.71 l=9.71 $ 195 ff
 xcbn1 tankn bn1 sky130_fd_pr__cap_mim_m3_1 w=9.71 l=9.71
@@ -125,6 +126,7 @@ xrn1 bn1 bandb1 vss sky130_fd_pr__res_high_po_0p35 l=49.3
 xrdn1 bn1 vss vss sky130_fd_pr__res_high_po_0p35 l=49.3
 xbip1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbin1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcbb1 bandb1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 xcbp2 tankp bp2 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73 $ 386 ff
 xcbn2 tankn bn2 sky130_fd_pr__cap_mim_m3_1 w=13.73 l=13.73
@@ -138,6 +140,7 @@ xrn2 bn2 bandb2 vss sky130_fd_pr__res_high_po_0p35 l=24.2
 xrdn2 bn2 vss vss sky130_fd_pr__res_high_po_0p35 l=24.2
 xbip2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbin2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcbb2 bandb2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 xcbp3 tankp bp3 sky130_fd_pr__cap_mim_m3_1 w=19.44 l=19.44 $ 768 ff
 xcbn3 tankn bn3 sky130_fd_pr__cap_mim_m3_1 w=19.44 l=19.44
@@ -151,6 +154,7 @@ xrn3 bn3 bandb3 vss sky130_fd_pr__res_high_po_0p35 l=11.58
 xrdn3 bn3 vss vss sky130_fd_pr__res_high_po_0p35 l=11.58
 xbip3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 150 ohm against 6.2k, under 3% off vdd/2
 xbin3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcbb3 bandb3 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * wire loads
 cwtankp tankp vss 15f

@@ -499,7 +499,9 @@ def lock_setting(folder, target_hz, vdd):
 
     Every band runs once at vsearch to find the band that the search ends on,
     and that band alone runs at each level of the full bench for its curve,
-    read from START as the table reads its first band."""
+    read from START as the table reads its first band. Between the levels the
+    curve's interpolation missed the oscillator by up to 80 ppm at ff, so one
+    more run at the interpolated control corrects it along the curve's gain."""
     folder = Path(folder).resolve()
     sources, windows, stop = schedule()
     printed, paths = simulate(folder / "search", [level_number(vdd / 2 + SEARCH_OFFSET, vdd)], sources, windows, stop)
@@ -511,7 +513,12 @@ def lock_setting(folder, target_hz, vdd):
     rows = [read_level(path, windows)[0] for path in paths]
     table = {band: (np.array([row["vctrl"] for row in rows]), np.array([row["freq"] for row in rows]))}
     vctrl = vctrl_for(table, band, target_hz)
-    return {"band": band, "vctrl": vctrl, "kvco": kvco(table, band, vctrl), "vctrl_cap_ff": capacitance_ff(printed)}
+    gain = kvco(table, band, vctrl)
+
+    _, paths = simulate(folder / "preset", [level_number(vctrl, vdd)], sources, windows, stop)
+    row = read_level(paths[0], windows)[0]
+    vctrl = row["vctrl"] - (row["freq"] - target_hz) / gain
+    return {"band": band, "vctrl": vctrl, "kvco": gain, "vctrl_cap_ff": capacitance_ff(printed)}
 
 
 def where(time, windows, stop):

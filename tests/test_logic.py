@@ -108,14 +108,14 @@ def test_reset_bench_finds_unknown_outputs(tmp_path, lock, unknown):
 def test_committed_table_has_every_band():
     table = logic.read_table()
     assert sorted(table) == list(range(16))
-    assert vco.frequency(table, 0, 1.45) == pytest.approx(2.620375e9, rel=1e-5)
-    assert vco.frequency(table, 15, 0.35) == pytest.approx(2.1897007e9, rel=1e-6)
+    assert vco.frequency(table, 0, 1.45) == pytest.approx(2.6248038e9, rel=1e-6)
+    assert vco.frequency(table, 15, 0.35) == pytest.approx(2.1990966e9, rel=1e-6)
 
 
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("band,vctrl_v,freq_ghz", "band,vctrl,freq"),
-    lambda text: text.replace("0,0.34279,2.543756", "0,0.34279,fast"),
-    lambda text: text.replace("0,0.34279,2.543756", "0,0.34279"),
+    lambda text: text.replace("0,0.34094,2.553283", "0,0.34094,fast"),
+    lambda text: text.replace("0,0.34094,2.553283", "0,0.34094"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("15,")),
 ], ids=["header", "value", "short_row", "missing_band"])
 def test_table_rejects_garbled_file(tmp_path, change):

@@ -518,7 +518,10 @@ def test_device_stress_takes_the_worst_level_in_either_order(monkeypatch, tmp_pa
     assert found == {"vco_device_v": 1.9, "vco_junction_forward_mv": pytest.approx(200)}
 
 
-def test_lock_setting_reads_the_preset_band_settled_with_the_long_window(monkeypatch, tmp_path):
+@pytest.mark.parametrize("fast", [100e-6, -60e-6])
+def test_lock_setting_reads_the_preset_band_settled_and_corrects_it_at_the_preset(monkeypatch, tmp_path, fast):
+    # at the interpolated control the oscillator runs fast of the levels' curve, and its own
+    # vctrl settles 2 mV above the level
     table = linear_table()
     calls = []
 
@@ -527,23 +530,29 @@ def test_lock_setting_reads_the_preset_band_settled_with_the_long_window(monkeyp
         return "vctrl_cap = 7e-12\n", [Path(folder) / f"vco_level{index}.raw" for index in range(len(levels))]
 
     def rows(path, windows):
-        level = int(path.stem[9:])
         if path.parent.name == "search":
             return [{"band": band, "freq": vco.frequency(table, band, VDD / 2 + vco.SEARCH_OFFSET)}
                     for band, _, _ in windows]
         band = windows[0][0]
+        if path.parent.name == "preset":
+            level = calls[-1][1][0]
+            vctrl = vco.LEVEL_LOW + level / (vco.LEVELS - 1) * (VDD - 2 * vco.LEVEL_LOW) + 2e-3
+            return [{"band": band, "vctrl": vctrl, "freq": vco.frequency(table, band, vctrl) * (1 + fast)}]
+        level = int(path.stem[9:])
         return [{"band": band, "vctrl": table[band][0][level], "freq": table[band][1][level]}]
 
     monkeypatch.setattr(vco, "simulate", simulate)
     monkeypatch.setattr(vco, "read_level", rows)
     found = vco.lock_setting(tmp_path, 2.40e9, VDD)
     band, vctrl = vco.preset(table, 2.40e9, VDD)
-    assert found["band"] == band and found["vctrl"] == pytest.approx(vctrl, abs=1e-6)
+    assert found["band"] == band and found["kvco"] == pytest.approx(GAIN, rel=1e-6)
+    assert found["vctrl"] == pytest.approx(vctrl - fast * 2.40e9 / GAIN, abs=1e-6)
     assert found["vctrl_cap_ff"] == pytest.approx(7000)
-    (search, _, search_windows), (name, levels, windows) = calls
+    (search, _, search_windows), (name, levels, windows), (last, preset, preset_windows) = calls
     assert search == "search" and len(search_windows) == vco.BANDS
     assert name == "band" and levels == list(range(vco.LEVELS))
-    assert windows == [(band, vco.START, vco.START + vco.LOCK_MEASURE)]
+    assert windows == [(band, vco.START, vco.START + vco.LOCK_MEASURE)] == preset_windows
+    assert last == "preset" and preset == [pytest.approx(vco.level_number(vctrl, VDD))]
 
 
 def test_plot_writes_a_picture_of_a_known_table(tmp_path):
