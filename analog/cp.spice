@@ -37,20 +37,21 @@ xigen ge geb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xigep ge geb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * normal branch
-* matching sets the static phase error, which the overlap multiplies, so the normal fingers carry four
-* times the area of the gear fingers at the same width to length
+* matching sets the static phase error, which the overlap multiplies: at ss a millivolt of threshold
+* on a source moves the lock point by about 14 ps, so the sources carry 2.25 times the area of the
+* gear fingers at the same width to length
 * the branch has its own small switches: the gear branch's large ones, on the same source drains,
 * held the steering transient for longer than the detector's overlap
 xns xs nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=5.8 as=5.8 pd=45.8 ps=45.8 $ 20 fingers of 2/2: 20 uA at code 0
-xps ys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ 20 fingers of 4/1, low over drive for headroom at the window's top
+xps ys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1.5 nf=30 ad=17.4 as=17.4 pd=128.7 ps=128.7 $ 30 fingers of 4/1.5, low over drive for headroom at the window's top, at 2.25 times the area of 4/1 fingers; at l=2 and 3 the replica fell 2% short of the gear current there at ss
 xpe xp enb ys vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ enable switches between the sources and the steering pairs, so out and dump see the same path
 xne xn en xs vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpka dump en ys vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the sources running into dump while disabled, so enabling kicks nothing
 xnka dump enb xs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpo out gpo xp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sized for 80 uA at code 15
-xpd dump gpd xp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xno out gno xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnd dump gnk xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpo out gpo xp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the width that 80 uA at code 15 needs, for the matching of its threshold with xpd's, which times the steering near the lock range's bottom
+xpd dump gpd xp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xno out gno xn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: near vsearch its source sits about 0.9 V below its gate, and a standard threshold left it so little drive that its mismatch with xnd timed the steering
+xnd dump gnk xn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gear branch, eight times the normal current
 * its switches are pairs of fingers of the replica's own width, as the mirrors are, because at the
@@ -106,10 +107,10 @@ xd3dp2 gnkg ge vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 * replica, half of both branches, and following gear
 * at the window's edges the steering switches work as cascodes, so the replica keeps a copy of each
 * switch in the path, held on and scaled with its branch
-xrps rys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ half of xps
+xrps rys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1.5 nf=15 ad=8.7 as=8.7 pd=64.35 ps=64.35 $ half of xps
 xrpe rxp vss rys vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xpe
-xrpo rep vss rxp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xpo
-xrno rep vdd rxn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xno
+xrpo rep vss rxp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of xpo
+xrno rep vdd rxn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xno
 xrne rxn vdd rxs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xne
 xrns rxs nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ half of xns
 xrpsg rysg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=236 l=0.5 nf=118 ad=34.22 as=34.22 pd=270.2 ps=270.2 $ half of xpsg
@@ -122,7 +123,7 @@ xrnsg rxsg nb vss vss sky130_fd_pr__nfet_01v8 w=118 l=1 nf=118 ad=17.11 as=17.11
 * replica amplifier: rep against out, drives vbp
 * near the window's top the tail leaves saturation and the lvt pair runs in weak inversion, where it
 * still has the gain that the loop needs
-xat at pa vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ 6 fingers on pa, 8 uA at code 7
+xat at pa vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ 12 fingers on pa, 16 uA at code 7: at 8 uA the replica left UP 2% above DN in gear at 0.35 V at ss
 xai1 am rep at vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.74 ps=50.74 $ lvt and wide for a low gate voltage, because at w=8 the tail was left about 30 mV with out at vdd - 0.35 V in gear at ss
 xai2 vbp out at vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.74 ps=50.74
 xam1 am am vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
@@ -130,19 +131,20 @@ xam2 vbp am vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xcc vbp rep sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ miller capacitor across the replica source, 0.2 pF
 
 * dump follower, the same amplifier with its output on its inverting input
-* it runs six times the replica amplifier's current: dump must stay within a few mV of out while it
-* carries the difference between the main source and sink, because the source drains turn any
-* difference between out and dump into charge
-* in gear its tail runs at four times its normal current, because dump then carries nine times the
-* pulse current and the follower's 1.5 kohm let dump sit 35 mV above out at -0.85 ns. Nine times
-* bent the charge against phase further
-xft ft pa vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 40 fingers on pa, 52 uA at code 7
+* dump must stay within a few mV of out while it carries the difference between the main source and
+* sink, because the source drains turn any difference between out and dump into charge. A mismatch
+* of source and sink flows into dump and, through the follower's output resistance, moves the lock
+* point as much again as it does through the pulses themselves, so the follower runs at 13 times
+* the replica amplifier's current, which takes its output resistance to a quarter
+* in gear its tail runs at 1.75 times its normal current, because dump then carries nine times the
+* pulse current
+xft ft pa vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=160 ad=46.4 as=46.4 pd=366.4 ps=366.4 $ 160 fingers on pa, 208 uA at code 7
 xftg ftg pa vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38 $ 120 more fingers in gear
 xftge ft geb ftg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfi1 fm out ft ft sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ lvt in its own well, at l=1 because a shorter pair offset dump through its drain voltage
-xfi2 dump dump ft ft sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
-xfm1 fm fm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low enough gate voltage for the pair to stay saturated with out at 0.35 V
-xfm2 dump fm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfi1 fm out ft ft sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=80 ad=46.4 as=46.4 pd=343.2 ps=343.2 $ lvt in its own well, at l=1 because a shorter pair offset dump through its drain voltage
+xfi2 dump dump ft ft sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=80 ad=46.4 as=46.4 pd=343.2 ps=343.2
+xfm1 fm fm vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ low enough gate voltage for the pair to stay saturated with out at 0.35 V
+xfm2 dump fm vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
 xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF holds dump while the pairs switch
 
 * wire loads

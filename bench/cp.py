@@ -82,16 +82,27 @@ def reference_spur_dbc(ripple_v, kvco_hz_per_v, fref_hz=FREF):
     return 20 * np.log10(kvco_hz_per_v * ripple_v / (2 * fref_hz))
 
 
-def lock_ripple_v(folder):
-    """Reference-rate ripple of vctrl in lock, the divider at the static phase offset.
+LOCK_LEVELS = ("bottom", "vsearch", "top")
 
-    Runs the detector-pump-filter deck, whose last run sits at the offset of zero net charge."""
+
+def lock_ripple_v(folder, levels=LOCK_LEVELS):
+    """Largest reference-rate ripple of vctrl in lock over the deck's levels of the lock range.
+
+    Runs the detector-pump-filter deck, whose last run at each level sits near the offset of zero
+    net charge and is written to a raw file of that level's name."""
     folder = Path(folder)
     printed = spice.run(spice.compose(LOCK_DECK.read_text()), folder, "pfdcp")
     if "static_phase_error_ps" not in spice.figures(printed):
         raise PumpError("the lock deck printed no static phase error")
-    wave = spice.read_raw(folder / "pfdcp.raw")
-    return fourier_amplitude(wave["time"], wave["v(vctrl)"], FREF, LOCK_START, LOCK_STOP)
+    return worst_ripple_v([spice.read_raw(folder / f"pfdcp-{level}.raw") for level in levels])
+
+
+def worst_ripple_v(waves):
+    """Largest reference-rate amplitude of vctrl over the lock deck's waves."""
+    if not waves:
+        raise PumpError("the lock deck left no level to read")
+    return max(fourier_amplitude(wave["time"], wave["v(vctrl)"], FREF, LOCK_START, LOCK_STOP)
+               for wave in waves)
 
 
 def _ramp(folder, direction, gear, code):

@@ -287,17 +287,23 @@ A figure outside its row is marked as missed. The filter, bias, converter, outpu
      -
    * - static_phase_error (ps)
      - at most 30
+     - 33.7 (missed)
      -
+     -
+     -
+   * - static phase error, ten mismatch samples (ps)
+     - at most 30
+     - 49.7 (missed)
      -
      -
      -
 
-The detector and pump benches at the crossings are not entered in this table yet. The note on the pump at the crossings gives the runs made so far.
+The static phase error at the slow and cold crossing comes from the pfdcp deck run there with the crossing's header, at this commit's detector and pump, nominal and with the ten fixed seeds of the sign-off; both figures are the worst of the deck's three levels, and both lie at the top of the lock range, where the pump's nfet steering switches have the least gate drive. The other detector and pump benches at the crossings are not entered in this table yet. The note on the pump at the crossings gives the runs made so far.
 
 Misses
 ------
 
-Of the blocks in the tables above, two misses remain, both in the oscillator at the slow and cold crossing. The oscillator is not changed for them here, and both are listed under ``crossings`` in signoff/pending with their figures.
+Of the blocks in the tables above, four misses remain, all at the slow and cold crossing: two in the oscillator and the static phase error with and without mismatch. Neither block is changed for them here, and all are listed under ``crossings`` in signoff/pending with their figures.
 
 Control ripple at slow and cold
    The even-harmonic ripple on vctrl reads 8.41 mV against the 8 mV of vco_ripple, while the shift that it causes is 45.8 ppm against 100 ppm. The same bench at 4609a25, before the tank's fixed capacitor was split to vss and the tail cut to 2.4 mA, read 9.36 mV and 93.3 ppm here and missed vco_ripple_shift at the other three crossings (104.8, 121.3 and 103.5 ppm).

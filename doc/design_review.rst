@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and by arithmetic. A second reading of the plan and the specification found cases 11 to 15, the first loop's sign-off run cases 16 to 18, 24 and 25, a reading of the revised plan cases 19 to 23, and a review of the logic, model and corners cases 26 and 29. The table keeps each failing case, its severity, the fix and the test or run that covers it. A cover that is not built yet is marked so, and stands on the pending list of the sign-off configuration.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it by hand and by arithmetic. A second reading of the plan and the specification found cases 11 to 15, the first loop's sign-off run cases 16 to 18, 24 and 25, a reading of the revised plan cases 19 to 23, and a review of the logic, model and corners cases 26, 27 and 29. The table keeps each failing case, its severity, the fix and the test or run that covers it. A cover that is not built yet is marked so, and stands on the pending list of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - High
      - Off bits sit at vdd/2, the top varactors at 0.95 vdd, and the converter's chain on a filtered rail.
      - The device_voltage row at every corner.
+   * - 27
+     - The static phase error's mismatch samples ran at tt alone; at ss, code 8, the bias block's current and three lock levels the worst read 57 ps.
+     - High
+     - Larger sources, follower and reset pfets, lvt nfet steering switches.
+     - The static_phase_error_mismatch_slow row.
    * - 29
      - The oscillator table was read before the tail gate settled, so the loop's free oscillator started 436 ppm off its preset.
      - Medium

@@ -66,6 +66,19 @@ def test_fourier_amplitude_of_a_known_tone():
     assert cp.fourier_amplitude(time, value, 2e8, 10e-9, 40e-9) == pytest.approx(5e-6, rel=1e-3)
 
 
+def test_worst_ripple_of_the_lock_levels_in_both_orders():
+    time = np.linspace(0, 50e-9, 5001)
+    small = {"time": time, "v(vctrl)": 2e-6 * np.sin(2 * np.pi * 1e8 * time)}
+    large = {"time": time, "v(vctrl)": 7e-6 * np.cos(2 * np.pi * 1e8 * time)}
+    assert cp.worst_ripple_v([small, large]) == pytest.approx(7e-6, rel=1e-3)
+    assert cp.worst_ripple_v([large, small]) == pytest.approx(7e-6, rel=1e-3)
+
+
+def test_worst_ripple_needs_a_level():
+    with pytest.raises(cp.PumpError):
+        cp.worst_ripple_v([])
+
+
 def test_fourier_amplitude_needs_a_whole_cycle():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(cp.PumpError):

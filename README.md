@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE subcircuits on the PDK's devices, one b
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` at commit 1ec4536 on a clean clone (`signoff run signoff/kemfracsyn.toml`), on the schematics with estimated wire loads. No block is drawn yet, so none comes from an extracted layout. Bandwidth, peaking, jitter, fractional spur and lock time come from the model, fed by the block benches of the same corner. Jitter is an estimate from device noise (.noise) and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis.
+Every figure below comes from the CI run of `.ci/run` at commit 1ec4536 on a clean clone (`signoff run signoff/kemfracsyn.toml`), on the schematics with estimated wire loads. The static phase error rows alone come from runs of `signoff sim signoff/kemfracsyn.toml pfdcp` at tt, ss and ff on the detector and pump of the commit that sized the pump for matching at ss, schematic. No block is drawn yet, so none comes from an extracted layout. Bandwidth, peaking, jitter, fractional spur and lock time come from the model, fed by the block benches of the same corner. Jitter is an estimate from device noise (.noise) and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -38,8 +38,9 @@ Every figure below comes from the CI run of `.ci/run` at commit 1ec4536 on a cle
 | The same in gear | 0.1 fC or less | 0.65 (unmet) | 1.50 (unmet) | 1.03 (unmet) | pump bench, schematic |
 | Pump UP/DN mismatch in gear | 2% or less | 0.63 | 1.99 | 0.39 | pump bench, schematic |
 | Detector reset overlap | 415 to 750 ps | 525 | 659 | 423 | detector bench, schematic |
-| Static phase error | 30 ps or less | 2.3 | 11.7 | 12.4 | pfdcp deck, schematic |
-| Static phase error, ten mismatch samples at tt | 30 ps or less | 24.1 (worst) | | | pfdcp deck, schematic |
+| Static phase error, worst of vsearch and both ends of the lock range (code 8, bias block's current, 200 ps reference edges) | 30 ps or less | 13.3 | 5.0 | 17.5 | pfdcp deck, schematic |
+| The same, ten mismatch samples at tt | 30 ps or less | 24.6 (worst) | | | pfdcp deck, schematic |
+| The same, ten mismatch samples at ss | 30 ps or less | | 18.2 (worst) | | pfdcp deck, schematic |
 | Phase error from its final value, last 20 cycles | 20 ps or less | 0.22 | 0.16 | 0.39 | settling run, schematic and behavioural |
 | Drift over the last 2 µs | 1 ppm or less | 0.13 | 0.08 | 0.23 | settling run, schematic and behavioural |
 | Model against the settling run, same start | 20% or less | 8.6 | 8.0 | 2.2 | model run against the settling run |
