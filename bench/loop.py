@@ -2,7 +2,9 @@
 
 The settling run has the oscillator and divider as behavioural models fitted to
 the corner's oscillator bench, around the detector, pump, filter and bias on
-transistors. The model run is the behavioural loop with the corner's figures,
+transistors. Its bias and pump run from the operating point, and the filter is
+held at the preset through its own hold switches until the pump's enable, as
+the sequencer holds it. The model run is the behavioural loop with the corner's figures,
 started as far from its lock point as the settling run. The transistor run has
 every block on transistors, started 100 ps from the lock point, for ten
 reference cycles. The three need nothing from one another, so each runs in a

@@ -26,7 +26,12 @@ cwref ref_in 0 100f
 ven en 0 {vdd}
 vpumpen pumpen 0 pwl(0 0 {tenable} 0 {tenable+100p} {vdd})
 vrestart restart 0 pwl(0 {vdd} {trelease} {vdd} {trelease+100p} 0)
-vhold hold 0 0
+* The sequencer holds the filter in every state with the pump off and lets
+* it go as it enables the pump, after the bias and pump have run since BIAS.
+* The filter is held at the run's preset through its own hold switches, and
+* let go half a nanosecond after the pump's enable.
+vhold hold 0 pwl(0 {vdd} {tenable+0.5n} {vdd} {tenable+0.6n} 0)
+vpreset preset 0 {vstart}
 vgear gear 0 0
 vicp3 icp3 0 {vdd*floor(code/8)}
 vicp2 icp2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -40,7 +45,7 @@ xpfd ref_in div up upb dn dnb refclk vdd 0 pfd
 crefclk refclk 0 20f
 xcp up upb dn dnb icp3 icp2 icp1 icp0 gear pumpen ibias_cp pump vdd 0 cp
 cwpump pump 0 5f
-xlf pump vctrl hold gear vpre vdd 0 lf
+xlf pump vctrl hold gear preset vdd 0 lf
 cwvctrl vctrl 0 10f
 
 * oscillator and divider fitted at the lock point
@@ -57,7 +62,7 @@ cwdiv div 0 20f
 * time without breakpoints, and nothing but the model's inputs loads them.
 .include words.spice
 
-* preset control voltage
+* preset control voltage, the held filter's voltage from the operating point
 .ic v(vctrl)={vstart} v(pump)={vstart} v(xlf.c1top)={vstart} v(xlf.r1m)={vstart}
 
 * ngspice leaves trtol at 7 without an XSPICE device, which moved the

@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE subcircuits on the PDK's devices, one b
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` at commit 1ec4536 on a clean clone (`signoff run signoff/kemfracsyn.toml`), on the schematics with estimated wire loads. The static phase error rows alone come from runs of `signoff sim signoff/kemfracsyn.toml pfdcp` at tt, ss and ff on the detector and pump of the commit that sized the pump for matching at ss, schematic. No block is drawn yet, so none comes from an extracted layout. Bandwidth, peaking, jitter, fractional spur and lock time come from the model, fed by the block benches of the same corner. Jitter is an estimate from device noise (.noise) and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis.
+Every figure below comes from the CI run of `.ci/run` at commit 1ec4536 on a clean clone (`signoff run signoff/kemfracsyn.toml`), on the schematics with estimated wire loads. The static phase error rows alone come from runs of `signoff sim signoff/kemfracsyn.toml pfdcp` at tt, ss and ff on the detector and pump of the commit that sized the pump for matching at ss, schematic. The model-agreement row comes from runs of `signoff sim signoff/kemfracsyn.toml loop` at tt, ss and ff with the settling run's filter held until the pump's enable, schematic and behavioural. No block is drawn yet, so none comes from an extracted layout. Bandwidth, peaking, jitter, fractional spur and lock time come from the model, fed by the block benches of the same corner. Jitter is an estimate from device noise (.noise) and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -43,14 +43,14 @@ Every figure below comes from the CI run of `.ci/run` at commit 1ec4536 on a cle
 | The same, ten mismatch samples at ss | 30 ps or less | | 18.2 (worst) | | pfdcp deck, schematic |
 | Phase error from its final value, last 20 cycles | 20 ps or less | 0.22 | 0.16 | 0.39 | settling run, schematic and behavioural |
 | Drift over the last 2 µs | 1 ppm or less | 0.13 | 0.08 | 0.23 | settling run, schematic and behavioural |
-| Model against the settling run, same start | 20% or less | 8.6 | 8.0 | 2.2 | model run against the settling run |
+| Model against the settling run, same start | 20% or less | 18.9 | 6.3 | 9.3 | model run against the settling run (signoff sim) |
 | Divider cycles miscounted | 0 | 0 | 0 | 0 | settling and transistor runs |
 | Pull on a 100 ps error in ten cycles | 1 ps or more | 1.06 | 0.98 (unmet) | 1.69 | transistor run, schematic, read from vctrl |
 | Power, output loaded | 90 mW or less | 16.1 | 13.0 | 20.2 | transistor run, schematic |
 
 The loop bench first runs the oscillator, pump, filter and bias benches of its corner, which set the band that the search ends on, the preset control voltage, the oscillator gain and the linear loop. The pump runs at the code that the logic's pump table holds for that band, as in the chip. Three runs then follow, each in a process of its own, because none needs another's result.
 
-- The settling run has the detector, pump, filter and bias on transistors around a behavioural oscillator and divider fitted to the corner's oscillator bench (model/vcodiv.va). The model counts the oscillator's phase, so the run carries no VCO waveform, and its reference has tanh edges with no breakpoints. The modulator's word reaches the model through sources that follow the bit-exact pattern of model/mash.py, so the deck holds no XSPICE device, and every cycle's count is checked against that pattern. It starts 100 ps from the lock point and lasts four slow time constants of the corner's linear loop, or longer where the linear loop's own response would still drift by 0.25 ppm over its last two microseconds.
+- The settling run has the detector, pump, filter and bias on transistors around a behavioural oscillator and divider fitted to the corner's oscillator bench (model/vcodiv.va). The model counts the oscillator's phase, so the run carries no VCO waveform, and its reference has tanh edges with no breakpoints. The modulator's word reaches the model through sources that follow the bit-exact pattern of model/mash.py, so the deck holds no XSPICE device, and every cycle's count is checked against that pattern. Its bias and pump run from the operating point, and the filter is held at the preset through its own hold switches until half a nanosecond after the pump's enable, as the sequencer holds it in every state with the pump off. It starts 100 ps from the lock point and lasts four slow time constants of the corner's linear loop, or longer where the linear loop's own response would still drift by 0.25 ppm over its last two microseconds.
 - The model run is the behavioural loop (model/loop.cir) with the same oscillator gain, pump current and filter, started 100 ps from its own lock point and run for the same length.
 - The transistor run has every block on transistors for ten reference cycles in one ngspice run. It stops 20 ns after the divider's release with the pump off, the bench predicts the next divider edges and answers with a script that moves the reference's phase and enables the pump half a period before the first compared edge, and the run resumes. The pull on the 100 ps error (loop_correction_ps) is read from vctrl: its change since the enable, integrated and scaled by the corner's Kvco over the locked frequency, over the last three of the ten cycles.
 
