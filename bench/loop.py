@@ -3,12 +3,13 @@
 The settling run has the oscillator and divider as behavioural models fitted to
 the corner's oscillator bench, around the detector, pump, filter and bias on
 transistors. Its bias and pump run from the operating point, and the filter is
-held at the preset through its own hold switches until the pump's enable, as
-the sequencer holds it. The model run is the behavioural loop with the corner's figures,
-started as far from its lock point as the settling run. The transistor run has
-every block on transistors, started 100 ps from the lock point, for ten
-reference cycles. The three need nothing from one another, so each runs in a
-process of its own once the block benches are done.
+held at the preset through its own hold switches until half a nanosecond after
+the pump's enable, as the sequencer holds it. The model run is the behavioural
+loop with the corner's figures, started as far from its lock point as the
+settling run. The transistor run has every block on transistors, started
+100 ps from the lock point, for ten reference cycles. The three need nothing
+from one another, so each runs in a process of its own once the block benches
+are done.
 
 Every run takes the loop as the logic sets it: the band that the search ends
 on, and the pump code that the logic's pump table holds for that band. The
